@@ -1,0 +1,60 @@
+# nave-ladder: layouts, netlists, own checks and sign-off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON := /usr/bin/python3
+VENV := build/venv
+
+# Demo cells of the matched library, each signed off on its own
+CELLS := quad_nmos quad_pmos ring_psub ring_nwell
+LIBRARY := $(wildcard matched/*.tcl)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all test layouts netlists signoff check-centroids clean
+.DELETE_ON_ERROR:
+
+all: $(VENV)/done layouts netlists signoff
+
+test: all check-centroids
+
+layouts: $(GDS)
+netlists: $(NETLISTS)
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY)
+	@mkdir -p build/gds build/log
+	CELL=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || \
+		{ tail -n 20 build/log/layout_$*.txt; exit 1; }
+	@test -s $@
+
+build/netlist/%.spice: xschem/matched/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "a symbol is missing in $<"; rm -f $@; exit 1; }
+
+# signoff prints its verdict last; OPEN exits 0, FAIL and ERROR do not
+signoff: layouts netlists
+	@mkdir -p build/log
+	signoff run signoff/dda.toml 2>&1 | tee build/log/signoff.txt; \
+		status=$${PIPESTATUS[0]}; \
+		tail -n 1 build/log/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; \
+		exit 1
+
+# Centroids of the demo quads, read back from their layouts
+check-centroids: layouts
+	tclsh tests/test_centroids.tcl
+
+clean:
+	rm -rf build
