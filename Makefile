@@ -16,12 +16,12 @@ LIBRARY := $(wildcard matched/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all test layouts netlists signoff check-centroids clean
+.PHONY: all test layouts netlists signoff check-centroids check-options review clean
 .DELETE_ON_ERROR:
 
 all: $(VENV)/done layouts netlists signoff
 
-test: all check-centroids
+test: all check-centroids check-options
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
@@ -47,7 +47,7 @@ build/netlist/%.spice: xschem/matched/%.sch
 # signoff prints its verdict last; OPEN exits 0, FAIL and ERROR do not
 signoff: layouts netlists
 	@mkdir -p build/log
-	signoff run signoff/dda.toml 2>&1 | tee build/log/signoff.txt; \
+	@signoff run signoff/dda.toml 2>&1 | tee build/log/signoff.txt; \
 		status=$${PIPESTATUS[0]}; \
 		tail -n 1 build/log/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; \
 		exit 1
@@ -55,6 +55,17 @@ signoff: layouts netlists
 # Centroids of the demo quads, read back from their layouts
 check-centroids: layouts
 	tclsh tests/test_centroids.tcl
+
+# Options of the quad and the ring that must be refused
+check-options:
+	@mkdir -p build/log
+	$(MAGIC) tests/test_quad_options.tcl > build/log/options.txt 2>&1 || \
+		{ grep -E '^(pass|FAIL|     )' build/log/options.txt; tail -n 5 build/log/options.txt; exit 1; }
+	@grep -E '^(pass|FAIL|option)' build/log/options.txt
+
+# Second-review studies on partial circuits; not part of the tests
+review:
+	sizing/review/run.sh $(CURDIR)/build/review
 
 clean:
 	rm -rf build

@@ -178,4 +178,74 @@ The review found these parts of the plan sound, and we keep them as planned:
 Second review
 -------------
 
-The cases of the second review are entered below as they are worked.
+A second reading of the plan raised four cases. Each was run on the
+smallest circuit that can show it, because neither the DDA nor the filter
+is built yet. The decks, the figures and the partial circuits behind them
+are in ``sizing/review/`` (``make review``, about six minutes). Every case
+below belongs to a part that is not built, so its rule is carried by that
+part's row in ``signoff/pending`` until the part lands with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 28 22
+
+   * - Case
+     - Finding
+     - What the run showed
+     - Rule for the part
+     - Covered by
+   * - 1
+     - With a PMOS quad and NMOS level shifters, the unity-gain follower
+       can latch with its output near ground.
+     - Holds. With vnn = 1.65 V at tt, T2 of the first sizing gives
+       +0.5 uA at vnp = 0, because the shifter on c is cut off. A rough
+       follower released from ground stays at 0.12 V to 0.29 V at all seven
+       corners for vpp = 1.15 V, and at four or five corners for 1.25 V and
+       1.35 V. PMOS shifters settle in all 12 benches at every corner, but
+       leave the tail 0.21 V at vcm = 1.65 V, so vcm moves near 1.1 V.
+     - Level shifters of the quad's own polarity. A start-up bench of our
+       own (supply ramp, release from either rail) that must settle at every
+       corner, binding once the DDA exists.
+     - Start-up bench and its row (DDA schematic and benches). Pending row
+       ``dda:spec:offset_mean*`` until then.
+   * - 2
+     - The untuned filter cannot meet its rows at the wcs and bcs passive
+       corners.
+     - Holds, and by more than the case argued. The kit's RC product spans
+       0.803 (ff_cold) to 1.234 (ss_hot). The Table 4 ladder loses 8.6 dB to
+       10.7 dB at 630 kHz at the ss corners and keeps only 30 dB to 32 dB
+       from 1.26 MHz at the ff corners. Moving the cutoff up only moves the
+       miss to the ff corners (17 dB to 19 dB). The ladder holds both rows
+       only within about 3% of its nominal RC.
+     - Trimmable R or C units and a code set at each corner go into
+       leapfrog5 in this release, and the filter rows run with that code.
+     - Filter rows with the trim code (leapfrog filter). Pending rows
+       ``stretch:filter_ripple`` and ``stretch:filter_attenuation`` until
+       then.
+   * - 3
+     - The filter is tested only by AC analysis, so an oscillating filter
+       can pass.
+     - Holds. With a two-pole DDA model (20 MHz, 55 degrees), the
+       differentiators of Table 4 have 5 and 23 degrees in their own loops.
+       One more pole at 60 MHz makes a 2 MHz differentiator oscillate while
+       AC analysis still prints a finite response. Damping near 0.8 R brings
+       the slower branch to 56 degrees but the faster one only to 39 degrees,
+       and it costs the ladder 6.4 dB of attenuation.
+     - Damping designed into the synthesis (or a faster DDA), the loop
+       margin of each DDA checked in its filter connection, and a filter
+       transient from power-up and after a step that must settle at every
+       corner.
+     - Filter transient and margin benches (leapfrog filter). Pending row
+       ``filter:leapfrog_dda`` until then.
+   * - 4
+     - The crossings run only the shortest bench, so the phase margin at
+       slow MOS with fast passives is never measured.
+     - Cannot be shown before the DDA exists. A first-order estimate gives
+       47 to 53 degrees from 58 degrees at ss_hot, but the locked ff corners
+       already carry the bcs passives, so the loss beyond them comes only
+       from what a constant-gm bias does not track.
+     - ``make crossings`` runs the loop bench as well as the DC benches,
+       for both opposite passive pairings, hot and cold, and at 3.0 V, on
+       the specification's limits.
+     - ``make crossings`` (crossings and datasheet). Pending row
+       ``corners:crossings`` until then.

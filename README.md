@@ -52,6 +52,8 @@ Device X has its gate on net `gX` and its drain on `dX`. The top row has its gat
 
 `tests/test_centroids.tcl` extracts both demo quads flat with Magic (`check/extract.tcl`), prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
 
+`tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad at each limit of its options (L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, L off the 10 nm grid, bad patterns, a kind named nokit, a ring under 0.4 um wide).
+
 ## Tools
 
 | Tool | Used for |
