@@ -1,19 +1,3 @@
 # Demo n-well ring around one sg13_hv_pmos (W = 2 um, L = 0.5 um)
-source [file join [file dirname [info script]] .. matched matched.tcl]
-
-matched::begin ring_nwell
-set shape [matched::unit_shape pmos 2 0.5 1 1]
-set gate [matched::place_unit $shape 0 0 -1]
-
-# Drain and source up, gate down, each to its port on Metal2
-set drain [lindex [dict get $shape drains] 0]
-set source [lindex [dict get $shape sources] 0]
-foreach {net x} [list d $drain s $source] {
-    matched::wire m2 0.3 $x 0 $x 2.2
-    matched::port_label $net m2 $x 2.0
-}
-matched::wire m2 0.3 0 [lindex $gate 1] 0 -2.2
-matched::port_label g m2 0 -2.0
-
-matched::guard_ring nwell -2.0 -2.4 2.0 2.4 -net vdd
-matched::finish ring_nwell
+set ring_demo {ring_nwell nwell pmos vdd}
+source [file join [file dirname [info script]] ring_demo.tcl]

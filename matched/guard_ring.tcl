@@ -1,13 +1,7 @@
 # Closed guard rings: p+ in the substrate, or n+ in an n-well
 
-# kind is psub or nwell; the ring is drawn outside the box llx lly urx ury,
-# at a clearance of -space. Options:
-#   -net NAME     label the ring's Metal1 with NAME as a port
-#   -space UM     box edge to the ring's inner diffusion edge (default 0.7)
-#   -width UM     width of the ring diffusion (default 0.6)
-#   -fill 0|1     n-well ring only: fill the well across the box (default 1)
-# Returns a dict: kind, net, inner and outer edge of the diffusion, bbox
-# of everything drawn, and the port position.
+# kind is psub or nwell. The ring's inner diffusion edge lies -space outside
+# the box. Returns its kind, net, inner and outer diffusion edges, bbox and port.
 proc matched::guard_ring {kind llx lly urx ury args} {
     set options [dict merge {-net "" -space 0.7 -width 0.6 -fill 1} $args]
     set space [dict get $options -space]

@@ -1,21 +1,8 @@
 # Common-centroid quad: devices with a common source, two rows with
 # dummies at both ends, in its own guard ring
 
-# Options:
-#   -kind nmos|pmos    sg13_hv_nmos in a substrate ring, or sg13_hv_pmos in
-#                      an n-well ring tied to the common source
-#   -w -l              unit width and length in um
-#   -nf -ns            fingers a unit, or devices in series a unit
-#   -pattern           two rows of device letters, {ABCD DCBA} or {AB BA}
-#   -dummies 0|1       one dummy unit at both ends of each row (default 1)
-#   -dummy_net NAME    gate, drain and source of the dummies (default the
-#                      ring's net)
-#   -source NAME       common source net (default s)
-#   -bulk NAME         substrate ring net of an NMOS quad (default vss)
-#   -x -y              lower left corner of the ring's outer edge
-# Nets of device X are gX (gate) and dX (drain). Returns a dict: bbox,
-# ring, ports (net to {layer x y}), units (device to list of gate
-# centres, dummies under "dummy") and unit_pitch.
+# The options and the returned dict are described in the README. Nets of
+# device X are gX and dX.
 proc matched::quad {args} {
     variable track
     variable pitch

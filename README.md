@@ -46,7 +46,7 @@ Each cell has its schematic in `xschem/matched/`. The DDA (`dda`) and the filter
 
 Device X has its gate on net `gX` and its drain on `dX`. The top row has its gate contacts below and its drain and source contacts above, and the bottom row is its mirror image. Each terminal reaches a Metal3 track in the channel beside its row on a Metal2 stub, and Metal4 straps join the tracks of one net. Every unit sits on one pitch, so the centroids can be compared exactly. Note that the kit's generator moves the channel 0.095 um away from a one-sided gate contact. Both rows move by the same amount in opposite directions, so the common centroid holds.
 
-`matched::guard_ring psub|nwell llx lly urx ury` draws a closed ring of p+ or n+ with contacts and Metal1 all round, at 0.7 um from the box, and fills the n-well across the box.
+`matched::guard_ring psub|nwell llx lly urx ury` draws a closed ring of p+ or n+ with contacts and Metal1 all round, and returns its edges, bounding box and port. Its options are `-net` (the port label), `-space` (box to ring, 0.7 um), `-width` (diffusion width, 0.6 um, at least 0.4 um) and `-fill` (an n-well ring fills its well across the box, the default).
 
 ## Tests
 
