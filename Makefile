@@ -31,11 +31,13 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/gds/%.gds: layout/%.tcl layout/build.tcl layout/ring_demo.tcl $(LIBRARY)
+build/gds/%.gds: layout/%.tcl layout/build.tcl $(LIBRARY)
 	@mkdir -p build/gds build/log
 	CELL=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.txt 2>&1 || \
 		{ tail -n 20 build/log/layout_$*.txt; exit 1; }
 	@test -s $@
+
+build/gds/ring_psub.gds build/gds/ring_nwell.gds: layout/ring_demo.tcl
 
 build/netlist/%.spice: xschem/matched/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

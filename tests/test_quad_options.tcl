@@ -9,7 +9,11 @@ set cell 0
 proc expect {outcome what args} {
     global failures cell
     matched::begin scratch[incr cell]
-    set status [catch {matched::quad {*}$args} message]
+    if {[lindex $args 0] eq "ring"} {
+        set status [catch {matched::guard_ring {*}[lrange $args 1 end]} message]
+    } else {
+        set status [catch {matched::quad {*}$args} message]
+    }
     set ok [expr {($outcome eq "draws") == ($status == 0)}]
     puts [format "%-4s %s: %s" [expr {$ok ? "pass" : "FAIL"}] $outcome $what]
     if {!$ok} {
@@ -33,13 +37,9 @@ expect refused "rows of unequal length"           -pattern {ABC DCBA}
 expect refused "a device missing from a row"      -pattern {ABCD DCBB}
 expect refused "a garbled width"                  -w ten
 
-matched::begin scratch[incr cell]
-set status [catch {matched::guard_ring nokit 0 0 1 1} message]
-puts [format "%-4s refused: ring kind nokit" [expr {$status ? "pass" : "FAIL"}]]
-if {!$status} {incr failures}
-set status [catch {matched::guard_ring psub 0 0 1 1 -width 0.395} message]
-puts [format "%-4s refused: ring 0.395 um wide, under 0.4 um" [expr {$status ? "pass" : "FAIL"}]]
-if {!$status} {incr failures}
+expect draws   "ring 0.4 um wide"                 ring psub 0 0 1 1 -width 0.4
+expect refused "ring 0.395 um wide"               ring psub 0 0 1 1 -width 0.395
+expect refused "ring kind nokit"                  ring nokit 0 0 1 1
 
 if {$failures} {
     puts "$failures option tests failed"
