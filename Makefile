@@ -10,18 +10,20 @@ PYTHON := /usr/bin/python3
 VENV := build/venv
 
 # Demo cells of the matched library, each signed off on its own
-CELLS := quad_nmos quad_pmos ring_psub ring_nwell
+QUADS := quad_nmos quad_pmos quad_nmos_nf2 quad_nmos_ns2 pair_pmos
+CELLS := $(QUADS) ring_psub ring_nwell
 LIBRARY := $(wildcard matched/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all test layouts netlists signoff check-centroids check-options review clean
+.PHONY: all test layouts netlists signoff check-centroids check-options check-parasitics \
+	render review clean
 .DELETE_ON_ERROR:
 
 all: $(VENV)/done layouts netlists signoff
 
-test: all check-centroids check-options
+test: all check-centroids check-options check-parasitics
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
@@ -64,6 +66,22 @@ check-options:
 	$(MAGIC) tests/test_quad_options.tcl > build/log/options.txt 2>&1 || \
 		{ grep -E '^(pass|FAIL|     )' build/log/options.txt; tail -n 5 build/log/options.txt; exit 1; }
 	@grep -E '^(pass|FAIL|option)' build/log/options.txt
+
+# Parasitic balance of every quad from its extraction, then the report's own tests
+check-parasitics: $(VENV)/done layouts
+	@mkdir -p build/parasitics
+	@status=0; for cell in $(QUADS); do \
+		CELL=$$cell OUT=build/parasitics $(MAGIC) check/extract.tcl > build/parasitics/$$cell.txt 2>&1 || \
+			{ echo "extraction of $$cell failed, see build/parasitics/$$cell.txt"; status=1; continue; }; \
+		$(VENV)/bin/python check/parasitics.py $$cell || status=1; \
+		echo; \
+	done; exit $$status
+	$(VENV)/bin/python tests/test_parasitics.py
+
+# Pictures of every layout in build/png, to look at after a change
+render: $(VENV)/done layouts
+	@mkdir -p build/png
+	for cell in $(CELLS); do $(VENV)/bin/python check/render.py build/gds/$$cell.gds build/png/$$cell.png; done
 
 # Second-review studies on partial circuits; not part of the tests
 review:

@@ -31,9 +31,22 @@ proc matched::unit_shape {kind w l nf ns} {
             error "matched: $name = $value um is not a multiple of 0.01 um"
         }
     }
-    set lmin [expr {$kind eq "nmos" ? 0.45 : 0.4}]
+    # Smallest W and L from the kit's own generator
+    set kit [sg13g2::sg13_hv_${kind}_defaults]
+    set lmin [dict get $kit lmin]
+    set wmin [dict get $kit wmin]
     if {$l < $lmin - 1e-9} {
         error "matched: l = $l um is under the kit's minimum of $lmin um"
+    }
+    if {$w < $wmin - 1e-9} {
+        error "matched: w = $w um is under the kit's minimum of $wmin um"
+    }
+
+    # Under these widths the kit's contact metal breaks M1.d, and the open
+    # inner contacts of a series unit break M2.d
+    set wroute [expr {$ns > 1 ? 0.78 : 0.44}]
+    if {$w < $wroute - 1e-9} {
+        error "matched: w = $w um is under the $wroute um that the unit's contacts need"
     }
     if {$l > 10.0 + 1e-9} {
         error "matched: l = $l um is over 10 um, where the models stop; use series units"

@@ -1,12 +1,24 @@
 # Closed guard rings: p+ in the substrate, or n+ in an n-well
 
-# kind is psub or nwell. The ring's inner diffusion edge lies -space outside
-# the box. Returns its kind, net, inner and outer diffusion edges, bbox and port.
+# kind is psub or nwell, around the box llx lly urx ury. Options:
+#   -net      the port label ("" for none)
+#   -space    box to the ring's inner diffusion edge, um
+#   -width    diffusion width, at least 0.4 um
+#   -fill     an n-well ring fills its well across the box (1) or not (0)
+# Returns its kind, net, inner and outer diffusion edges, bbox and port.
 proc matched::guard_ring {kind llx lly urx ury args} {
-    set options [dict merge {-net "" -space 0.7 -width 0.6 -fill 1} $args]
-    set space [dict get $options -space]
-    set width [dict get $options -width]
-    set net [dict get $options -net]
+    set options [options matched::guard_ring {
+        {-net "" net?}
+        {-space 0.7 distance}
+        {-width 0.6 length}
+        {-fill 1 flag}
+    } $args]
+    dict with options {}
+    foreach value [list $llx $lly $urx $ury] {
+        if {![string is double -strict $value]} {
+            error "matched::guard_ring: the box must be four numbers, not '$llx $lly $urx $ury'"
+        }
+    }
 
     switch -- $kind {
         psub  {set diff hvpsd; set contact hvpsc}
@@ -55,7 +67,7 @@ proc matched::guard_ring {kind llx lly urx ury args} {
         set wy0 [- $oy0 $overlap]
         set wx1 [+ $ox1 $overlap]
         set wy1 [+ $oy1 $overlap]
-        if {[dict get $options -fill]} {
+        if {$fill} {
             rect nwell $wx0 $wy0 $wx1 $wy1
         } else {
             rect nwell $wx0 $wy0 $wx1 [+ $iy0 $overlap]

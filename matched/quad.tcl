@@ -1,19 +1,43 @@
 # Common-centroid quad: devices with a common source, two rows with
 # dummies at both ends, in its own guard ring
 
-# The options and the returned dict are described in the README. Nets of
-# device X are gX and dX.
+# Options (um for lengths):
+#   -kind nmos|pmos     sg13_hv_nmos in a substrate ring, or sg13_hv_pmos in
+#                       an n-well ring tied to the common source
+#   -w, -l              unit size, multiples of 0.01 um, from the kit's
+#                       minimum up to L = 10 um, where the models stop
+#   -nf                 fingers a unit
+#   -ns                 devices in series a unit (one finger each), for L past 10 um
+#   -pattern            two rows of device letters, each device once a row
+#   -dummies 0|1        one dummy unit at both ends of each row
+#   -dummy_net          net of the dummies and the shield tracks (the ring's net)
+#   -source             the common source
+#   -bulk               the substrate ring's net (NMOS only)
+#   -x, -y              lower left corner of the ring
+# Device X has its gate on gX and its drain on dX. Returns a dict with the
+# bbox, the ring, the port of every net and the channel centre of every unit.
 proc matched::quad {args} {
     variable track
     variable pitch
-    set options [dict merge {-kind nmos -w 10 -l 2 -nf 1 -ns 1 \
-        -pattern {ABCD DCBA} -dummies 1 -dummy_net "" -source s \
-        -bulk vss -x 0 -y 0} $args]
-    dict for {key value} $options {set [string range $key 1 end] $value}
+    set options [options matched::quad {
+        {-kind nmos {nmos pmos}}
+        {-w 10 length}
+        {-l 2 length}
+        {-nf 1 count}
+        {-ns 1 count}
+        {-pattern {ABCD DCBA} text}
+        {-dummies 1 flag}
+        {-dummy_net "" net?}
+        {-source s net}
+        {-bulk vss net}
+        {-x 0 real}
+        {-y 0 real}
+    } $args]
+    dict with options {}
 
     set shape [unit_shape $kind $w $l $nf $ns]
 
-    # Pattern: two rows of equal length, each device twice, same letters
+    # Pattern: two rows of equal length, each device once a row
     if {[llength $pattern] != 2} {
         error "matched::quad: the pattern needs two rows, not '$pattern'"
     }
@@ -32,9 +56,36 @@ proc matched::quad {args} {
         }
     }
 
+    # Nets
     set ring_kind [expr {$kind eq "nmos" ? "psub" : "nwell"}]
     set ring_net [expr {$kind eq "nmos" ? $bulk : $source}]
     if {$dummy_net eq ""} {set dummy_net $ring_net}
+    set device_nets {}
+    foreach device $devices {lappend device_nets g$device d$device}
+    foreach {option net} [list -source $source -bulk $bulk -dummy_net $dummy_net] {
+        if {$net in $device_nets} {
+            error "matched::quad: $option '$net' is the net of a device's gate or drain"
+        }
+    }
+    set shield $dummy_net
+
+    # Track orders. Each device has one unit in each row, so a drain order
+    # mirrored between the outer channels, and one gate track a device in
+    # the middle, give every device the same stub lengths and crossings.
+    set drains {}
+    foreach device $devices {lappend drains d$device}
+    set top_channel [shielded [list $source {*}$drains] $shield 0 1]
+    set bottom_channel [shielded [list $source {*}[lreverse $drains]] $shield 0 1]
+    set gates {}
+    foreach device $devices {lappend gates g$device}
+    set middle_channel [list "" {*}[shielded $gates $shield 1 1] ""]
+
+    # Straps on Metal4 over the dummies or beside the array, never over a
+    # matched unit: the first half of the drains and the source on the
+    # left, the rest on the right, mirrored about the centre
+    set half [expr {([llength $drains] + 1) / 2}]
+    set left_straps [shielded [list {*}[lrange $drains 0 [expr {$half - 1}]] $source] $shield 1 1]
+    set right_straps [shielded [lreverse [lrange $drains $half end]] $shield 1 1]
 
     # Rows with their dummies
     set rows {}
@@ -52,29 +103,31 @@ proc matched::quad {args} {
     set unit_pitch [format %.2f [expr {ceil((2 * $half_width + 1.2) * 100) / 100.0}]]
     set half_height [dict get $shape half_height]
 
-    # Nets of each channel. The top row's gates face down and its
-    # diffusion contacts up; the bottom row is the mirror image.
-    set sd_nets [list $source]
-    foreach device $devices {lappend sd_nets d$device}
-    set gate_nets {}
-    foreach device $devices {lappend gate_nets g$device}
-    if {$dummies} {
-        if {$dummy_net ni $sd_nets} {lappend sd_nets $dummy_net}
-        lappend gate_nets $dummy_net
-    }
-    set n_sd [llength $sd_nets]
-    set n_gate [llength $gate_nets]
-
-    # Vertical layout, from the bottom: ring, bottom channel, bottom row,
-    # middle channel (bottom row's gates, then top row's), top row, top channel
+    # Margins beside the rows hold the straps that do not fit over the
+    # dummies; the innermost strap keeps a whole gap from a matched unit
     set clear 0.6
-    set y_channel_bottom $clear
-    set y_row_bottom [snap [+ $y_channel_bottom [* $n_sd $pitch] $clear $half_height]]
+    set gap 1.2
+    set over_dummy [expr {$dummies ? $unit_pitch : 0}]
+    set margins {}
+    foreach straps [list $left_straps $right_straps] {
+        set needed [expr {$clear + [llength $straps] * $pitch - ($pitch - $track)
+                          + $half_width + $gap - $unit_pitch / 2.0 - $over_dummy}]
+        set needed [expr {ceil(round($needed * 1e6) / 1e4) / 100.0}]
+        lappend margins [format %.2f [expr {max($clear, $needed)}]]
+    }
+    lassign $margins margin_left margin_right
+
+    # Vertical layout, from the bottom: bottom channel, bottom row, middle
+    # channel, top row, top channel
+    set n_top [llength $top_channel]
+    set n_bottom [llength $bottom_channel]
+    set n_middle [llength $middle_channel]
+    set y_row_bottom [snap [+ $clear [* $n_bottom $pitch] $clear $half_height]]
     set y_channel_middle [snap [+ $y_row_bottom $half_height $clear]]
-    set y_row_top [snap [+ $y_channel_middle [* 2 $n_gate $pitch] $clear $half_height]]
+    set y_row_top [snap [+ $y_channel_middle [* $n_middle $pitch] $clear $half_height]]
     set y_channel_top [snap [+ $y_row_top $half_height $clear]]
-    set height [snap [+ $y_channel_top [* $n_sd $pitch] $clear]]
-    set width [snap [+ [* $columns $unit_pitch] [* 2 $clear]]]
+    set height [snap [+ $y_channel_top [* $n_top $pitch] $clear]]
+    set width [snap [+ $margin_left [* $columns $unit_pitch] $margin_right]]
 
     # The ring's outer edge is placed at x y
     set ring_space 0.7
@@ -84,37 +137,37 @@ proc matched::quad {args} {
     set x0 [snap [+ $x $offset]]
     set y0 [snap [+ $y $offset]]
 
-    # Track centres: net -> list of y
+    # Track centres: net -> list of y; channel -> net -> y
     set tracks [dict create]
-    for {set i 0} {$i < $n_sd} {incr i} {
-        set net [lindex $sd_nets $i]
-        set yb [+ $y0 $y_channel_bottom [expr {($i + 0.5) * $pitch}]]
-        set yt [+ $y0 $y_channel_top [expr {($n_sd - $i - 0.5) * $pitch}]]
-        dict lappend tracks $net [snap $yb] [snap $yt]
+    foreach {channel nets base direction} [list \
+            top $top_channel [+ $y0 $y_channel_top] 1 \
+            middle $middle_channel [+ $y0 $y_channel_middle] 1 \
+            bottom $bottom_channel [+ $y0 $y_row_bottom [- $half_height] [- $clear]] -1] {
+        set index 0
+        foreach net $nets {
+            set y_track [snap [+ $base [* $direction [+ $index 0.5] $pitch]]]
+            incr index
+            if {$net eq ""} continue
+            dict lappend tracks $net $y_track
+            dict lappend channel_track $channel $net $y_track
+        }
     }
-    for {set i 0} {$i < $n_gate} {incr i} {
-        set net [lindex $gate_nets $i]
-        set yb [+ $y0 $y_channel_middle [expr {($i + 0.5) * $pitch}]]
-        set yt [+ $y0 $y_channel_middle [expr {($n_gate + $i + 0.5) * $pitch}]]
-        dict set gate_track bottom $net [snap $yb]
-        dict set gate_track top $net [snap $yt]
-        dict lappend tracks $net [snap $yb] [snap $yt]
-    }
+    set y_foot [snap [+ $y0 $y_channel_middle [* 0.5 $pitch]]]
 
-    # Units and their stubs on Metal2
+    # Units and their stubs. Top-row gates reach their track on Metal2 from
+    # above; bottom-row gates climb to Metal4 at the foot of the middle
+    # channel, because a Metal2 stub from below would meet the one from
+    # above in the same column.
     set units [dict create]
-    set x_first [+ $x0 $clear [/ $unit_pitch 2.0]]
+    set x_first [+ $x0 $margin_left [/ $unit_pitch 2.0]]
     foreach row $rows side {top bottom} {
         if {$side eq "top"} {
-            set y_unit [+ $y0 $y_row_top]
+            set y_unit [snap [+ $y0 $y_row_top]]
             set gate_side -1
-            set sd_index 1
         } else {
-            set y_unit [+ $y0 $y_row_bottom]
+            set y_unit [snap [+ $y0 $y_row_bottom]]
             set gate_side 1
-            set sd_index 0
         }
-        set y_unit [snap $y_unit]
         for {set column 0} {$column < $columns} {incr column} {
             set device [lindex $row $column]
             set x_unit [snap [+ $x_first [* $column $unit_pitch]]]
@@ -123,16 +176,15 @@ proc matched::quad {args} {
             dict lappend units $device [list $x_unit $y_centre]
 
             if {$device eq "dummy"} {
-                set drain_net $dummy_net
-                set source_net $dummy_net
-                set gate_net $dummy_net
+                set drain_track [nearest [dict get $channel_track $side] $shield $y_unit]
+                set source_track $drain_track
+                set gate_track [nearest [dict get $channel_track middle] $shield $y_unit]
             } else {
-                set drain_net d$device
-                set source_net $source
-                set gate_net g$device
+                set drain_track [nearest [dict get $channel_track $side] d$device $y_unit]
+                set source_track [nearest [dict get $channel_track $side] $source $y_unit]
+                set gate_track [nearest [dict get $channel_track middle] g$device $y_unit]
             }
-            foreach {terminal net} [list drains $drain_net sources $source_net] {
-                set y_track [lindex [dict get $tracks $net] $sd_index]
+            foreach {terminal y_track} [list drains $drain_track sources $source_track] {
                 foreach dx [dict get $shape $terminal] {
                     set xs [snap [+ $x_unit $dx]]
                     wire m2 0.3 $xs $y_unit $xs $y_track
@@ -140,13 +192,19 @@ proc matched::quad {args} {
                 }
             }
             set y_gate [lindex $gate_via 1]
-            set y_track [dict get $gate_track $side $gate_net]
-            wire m2 0.3 $x_unit $y_gate $x_unit $y_track
-            via 2 $x_unit $y_track
+            if {$side eq "bottom" && $device ne "dummy"} {
+                wire m2 0.3 $x_unit $y_gate $x_unit $y_foot
+                via_stack 2 4 $x_unit $y_foot
+                wire m4 0.3 $x_unit $y_foot $x_unit $gate_track
+                via 3 $x_unit $gate_track
+            } else {
+                wire m2 0.3 $x_unit $y_gate $x_unit $gate_track
+                via 2 $x_unit $gate_track
+            }
         }
     }
 
-    # Tracks on Metal3 across the array
+    # Tracks on Metal3 across the array and its margins
     set x_left [snap [+ $x0 0.2]]
     set x_right [snap [+ $x0 $width -0.2]]
     dict for {net ys} $tracks {
@@ -159,7 +217,8 @@ proc matched::quad {args} {
     set ring [guard_ring $ring_kind $x0 $y0 [+ $x0 $width] [+ $y0 $height] \
                   -space $ring_space -width $ring_width -net $ring_net]
 
-    # The ring's net reaches the ring at its left side on every track
+    # The ring's net reaches the ring on every track at its left side only,
+    # so that the source of a PMOS quad is fed from the left like its straps
     set x_ring [snap [/ [+ [lindex [dict get $ring outer] 0] [lindex [dict get $ring inner] 0]] 2.0]]
     if {[dict exists $tracks $ring_net]} {
         foreach y_track [dict get $tracks $ring_net] {
@@ -168,27 +227,38 @@ proc matched::quad {args} {
         }
     }
 
-    # Straps on Metal4 join the tracks of each net, one column of the
-    # array each, starting from the left
-    set strap 0
-    dict for {net ys} $tracks {
-        if {[llength $ys] < 2} continue
-        set xs [snap [+ $x_left 0.8 [* $strap 1.0]]]
-        if {$xs > $x_right - 0.5} {
-            error "matched::quad: no room for a strap of $net; the array is too narrow"
+    # Straps from the inside out on both sides
+    set x_matched_left [+ $x_first $over_dummy]
+    set x_matched_right [+ $x_first [* [- $columns 1] $unit_pitch] [- $over_dummy]]
+    set straps {}
+    foreach list [list $left_straps $right_straps] \
+            start [list [- $x_matched_left $half_width $gap [/ $track 2.0]] \
+                        [+ $x_matched_right $half_width $gap [/ $track 2.0]]] \
+            step [list [- $pitch] $pitch] {
+        set index 0
+        foreach net $list {
+            set xs [snap [+ $start [* $index $step]]]
+            incr index
+            set ys [lsort -real [dict get $tracks $net]]
+            wire m4 $track $xs [lindex $ys 0] $xs [lindex $ys end]
+            foreach y_track $ys {
+                via 3 $xs $y_track
+            }
+            dict set straps $net $xs
         }
-        set ys [lsort -real $ys]
-        wire m4 $track $xs [lindex $ys 0] $xs [lindex $ys end]
-        foreach y_track $ys {
-            via 3 $xs $y_track
-        }
-        incr strap
     }
 
-    # Ports on the top track of each net; the ring labels its own
+    # Ports: the source on its strap, where it is fed; the others at the
+    # right end of their top track; the ring labels its own
     set ports [dict create $ring_net [dict get $ring port]]
+    set y_source [lindex [lsort -real [dict get $tracks $source]] end]
+    set x_source [dict get $straps $source]
+    if {$source ne $ring_net} {
+        port_label $source m4 $x_source $y_source
+        dict set ports $source [list m4 $x_source $y_source]
+    }
     dict for {net ys} $tracks {
-        if {$net eq $ring_net} continue
+        if {$net eq $ring_net || $net eq $source} continue
         set y_port [lindex [lsort -real $ys] end]
         set x_port [snap [- $x_right 0.3]]
         port_label $net m3 $x_port $y_port
@@ -197,4 +267,32 @@ proc matched::quad {args} {
 
     return [dict create bbox [dict get $ring bbox] ring $ring ports $ports \
                 units $units unit_pitch $unit_pitch shape $shape]
+}
+
+# A list of signal tracks with a shield between neighbours, before the
+# first when lead is 1 and after the last when trail is 1; no shield beside
+# a track of the shield's own net
+proc matched::shielded {nets shield lead trail} {
+    set result {}
+    if {$lead} {lappend result $shield}
+    foreach net $nets {
+        if {[llength $result] && [lindex $result end] ne $shield} {
+            lappend result $shield
+        }
+        if {$net eq $shield && [lindex $result end] eq $shield} continue
+        lappend result $net
+    }
+    if {$trail && [lindex $result end] ne $shield} {lappend result $shield}
+    return $result
+}
+
+# The y of the track of net in a channel (net y pairs) nearest to y
+proc matched::nearest {channel net y} {
+    set best ""
+    foreach {name y_track} $channel {
+        if {$name ne $net} continue
+        if {$best eq "" || abs($y_track - $y) < abs($best - $y)} {set best $y_track}
+    }
+    if {$best eq ""} {error "matched::quad: no $net track in a channel"}
+    return $best
 }

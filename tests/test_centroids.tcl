@@ -68,7 +68,8 @@ foreach {name why} {
 
 # Demo quads, extracted flat by Magic
 file mkdir build/units
-foreach cell {quad_nmos quad_pmos} {
+set shared {quad_pmos {gA gB gC gD} quad_nmos_nf2 {gA gB gC gD} quad_nmos_ns2 {gA gB gC gD} pair_pmos {gA gB}}
+foreach cell [list quad_nmos {*}[dict keys $shared]] {
     set ::env(CELL) $cell
     set ::env(OUT) build/units
     if {[catch {exec magic -dnull -noconsole -rcfile $magicrc check/extract.tcl >& build/units/$cell.txt}]} {
@@ -90,33 +91,39 @@ foreach cell {quad_nmos quad_pmos} {
 #                   starts at x0 = y0 = 1.3 um
 #   unit pitch      diffusion 2 * (2.38 / 2 + 0.15) = 2.68 um, plus 1.2 um
 #                   of space, gives 3.88 um
-#   columns         x = 1.3 + 0.6 + 3.88 / 2 + 3.88 k = 3.84 + 3.88 k
+#   left margin     seven straps (shield, dA, shield, dB, shield, s, shield)
+#                   at 0.74 um: 0.6 + 7 * 0.74 - 0.32 + 1.34 + 1.2 - 1.94
+#                   - 3.88 = 2.18 um
+#   columns         x = 1.3 + 2.18 + 3.88 / 2 + 3.88 k = 5.42 + 3.88 k
 #                   (k = 0 and 5 are the dummies)
-#   top row         A B C D at k = 1 2 3 4: 7.72 11.60 15.48 19.36
+#   top row         A B C D at k = 1 2 3 4: 9.30 13.18 17.06 20.94
 #   bottom row      D C B A at k = 1 2 3 4
-#   device A        x = (7.72 + 19.36) / 2 = 13.54, and B is the same
-#                   with (11.60 + 15.48) / 2 = 13.54
-#   rows            six drain and source tracks and five gate tracks at a
-#                   0.74 um pitch, 0.6 um clearances, half height
-#                   10 / 2 + 0.6 = 5.6 um
-#                   bottom row centre 1.3 + 0.6 + 6 * 0.74 + 0.6 + 5.6 = 12.54
-#                   top row centre 12.54 + 5.6 + 0.6 + 10 * 0.74 + 0.6 + 5.6 = 32.34
-#   channels        0.095 um away from the gate contact, so 12.445 and 32.435
-#   device y        (12.445 + 32.435) / 2 = 22.44
+#   device A        x = (9.30 + 20.94) / 2 = 15.12, and B is the same
+#                   with (13.18 + 17.06) / 2 = 15.12
+#   rows            ten tracks in each outer channel (s, dA to dD and five
+#                   shields) and eleven slots in the middle one (four gates,
+#                   five shields, the foot of the bottom gates and its
+#                   mirror) at a 0.74 um pitch, 0.6 um clearances, half
+#                   height 10 / 2 + 0.6 = 5.6 um
+#                   bottom row centre 1.3 + 0.6 + 10 * 0.74 + 0.6 + 5.6 = 15.5
+#                   top row centre 15.5 + 5.6 + 0.6 + 11 * 0.74 + 0.6 + 5.6 = 36.04
+#   channels        0.095 um away from the gate contact, so 15.405 and 36.135
+#   device y        (15.405 + 36.135) / 2 = 25.77
 if {[info exists tables(quad_nmos)]} {
-    set worst [deviation $tables(quad_nmos) {gA gB gC gD} 13.54 22.44]
+    set worst [deviation $tables(quad_nmos) {gA gB gC gD} 15.12 25.77]
     report [expr {$worst < $tolerance}] \
-        "quad_nmos: A to D at the worked centroid (13.54, 22.44) um, largest error $worst um"
+        "quad_nmos: A to D at the worked centroid (15.12, 25.77) um, largest error $worst um"
     lassign [dict get $tables(quad_nmos) gA] units
     report [expr {$units == 2}] "quad_nmos: two units of A"
 }
 
-# Every device of the PMOS quad shares one centroid
-if {[info exists tables(quad_pmos)]} {
-    lassign [dict get $tables(quad_pmos) gA] units x y
-    set worst [deviation $tables(quad_pmos) {gA gB gC gD} $x $y]
+# Every device of the other cells shares one centroid
+dict for {cell gates} $shared {
+    if {![info exists tables($cell)]} continue
+    lassign [dict get $tables($cell) [lindex $gates 0]] units x y
+    set worst [deviation $tables($cell) $gates $x $y]
     report [expr {$worst < $tolerance}] \
-        "quad_pmos: A to D share one centroid, largest spread $worst um"
+        "$cell: [join $gates {, }] share one centroid, largest spread $worst um"
 }
 
 if {$failures} {

@@ -6,20 +6,43 @@ source [file join $root matched matched.tcl]
 set failures 0
 set cell 0
 
+# A case that draws must also be clean in Magic's rules; a refusal prints
+# its message, which must hold the text given after -says
 proc expect {outcome what args} {
     global failures cell
-    matched::begin scratch[incr cell]
+    set says ""
+    if {[lindex $args end-1] eq "-says"} {
+        set says [lindex $args end]
+        set args [lrange $args 0 end-2]
+    }
+    set name scratch[incr cell]
+    matched::begin $name
     if {[lindex $args 0] eq "ring"} {
         set status [catch {matched::guard_ring {*}[lrange $args 1 end]} message]
     } else {
         set status [catch {matched::quad {*}$args} message]
     }
     set ok [expr {($outcome eq "draws") == ($status == 0)}]
-    puts [format "%-4s %s: %s" [expr {$ok ? "pass" : "FAIL"}] $outcome $what]
-    if {!$ok} {
-        puts "     $message"
-        incr failures
+    if {$ok && $status == 0} {
+        load $name
+        select top cell
+        drc check
+        drc catchup
+        set errors [drc list count total]
+        if {$errors > 0} {
+            set ok 0
+            set message "$errors Magic DRC errors"
+        }
     }
+    if {$ok && $status != 0 && $says ne "" && [string first $says $message] < 0} {
+        set ok 0
+        set message "message without '$says': $message"
+    }
+    puts [format "%-4s %s: %s" [expr {$ok ? "pass" : "FAIL"}] $outcome $what]
+    if {$status != 0 || !$ok} {
+        puts "     $message"
+    }
+    if {!$ok} {incr failures}
 }
 
 expect draws   "L of 10 um, the models' limit"   -w 2 -l 10
@@ -36,10 +59,36 @@ expect refused "one row"                          -pattern {ABCD}
 expect refused "rows of unequal length"           -pattern {ABC DCBA}
 expect refused "a device missing from a row"      -pattern {ABCD DCBB}
 expect refused "a garbled width"                  -w ten
+expect refused "W of 0.14 um, under the kit's 0.15 um" -w 0.14 -says "kit's minimum"
+expect refused "W of 0.43 um, under what the contacts need" -w 0.43 -l 0.45
+expect draws   "W of 0.44 um at L = 0.45 um"      -w 0.44 -l 0.45
+expect refused "a series unit of W = 0.77 um"     -w 0.77 -l 0.45 -ns 2
+expect draws   "a series unit of W = 0.78 um"     -w 0.78 -l 0.45 -ns 2
+expect refused "a misspelled -pattern"            -patern {AB BA} -says {-patern}
+expect refused "-track, no option of the quad"    -track 3 -says {-track}
+expect refused "an option without a value"        -w 2 -l
+expect refused "-source on a drain"               -source dA -says {-source}
+expect refused "-dummy_net on a gate"             -dummy_net gB -says {-dummy_net}
+expect refused "-bulk on a drain"                 -bulk dC -says {-bulk}
+expect refused "-dummies 2"                       -dummies 2 -says {-dummies}
+expect refused "-nf 1.5"                          -nf 1.5
+expect refused "a net name with a space"          -source {s 1}
+expect refused "-x that is no number"             -x left
+expect draws   "a pair, AB over BA"               -w 2 -l 1 -pattern {AB BA}
+expect draws   "two fingers a unit"               -w 2 -l 1 -nf 2
+expect draws   "two devices in series a unit"     -w 2 -l 1 -ns 2
+expect draws   "no dummies"                       -w 2 -l 1 -dummies 0
+expect draws   "source and bulk on one net"       -w 2 -l 1 -source vss -bulk vss
 
 expect draws   "ring 0.4 um wide"                 ring psub 0 0 1 1 -width 0.4
 expect refused "ring 0.395 um wide"               ring psub 0 0 1 1 -width 0.395
 expect refused "ring kind nokit"                  ring nokit 0 0 1 1
+expect refused "a misspelled ring -width"         ring psub 0 0 1 1 -widht 0.1 -says -widht
+expect refused "a negative ring space"            ring psub 0 0 1 1 -space -5 -says -space
+expect draws   "a ring space of 0"                ring psub 0 0 1 1 -space 0
+expect refused "a ring width that is no number"   ring psub 0 0 1 1 -width abc -says -width
+expect refused "a ring -fill of 2"                ring nwell 0 0 1 1 -fill 2
+expect refused "a ring box that is no number"     ring psub 0 0 one 1
 
 if {$failures} {
     puts "$failures option tests failed"

@@ -23,46 +23,83 @@ The sign-off is the `signoff` command, which the project needs on the machine an
 |---|---|---|
 | `quad_nmos` | `layout/quad_nmos.tcl` | Common-centroid quad of sg13_hv_nmos, W = 10 um and L = 2 um a unit, rows ABCD over DCBA with end dummies, in a substrate ring |
 | `quad_pmos` | `layout/quad_pmos.tcl` | The same in sg13_hv_pmos, in an n-well ring tied to the common source |
+| `quad_nmos_nf2` | `layout/quad_nmos_nf2.tcl` | NMOS quad with two fingers of W = 5 um, L = 1 um a unit |
+| `quad_nmos_ns2` | `layout/quad_nmos_ns2.tcl` | NMOS quad with two devices of W = 4 um, L = 6 um in series a unit (12 um in all) |
+| `pair_pmos` | `layout/pair_pmos.tcl` | PMOS pair in AB over BA, W = 6 um, L = 1 um a unit |
 | `ring_psub` | `layout/ring_psub.tcl` | Substrate ring around one sg13_hv_nmos (W = 2 um, L = 0.5 um) |
 | `ring_nwell` | `layout/ring_nwell.tcl` | N-well ring around one sg13_hv_pmos (W = 2 um, L = 0.5 um) |
 
-Each cell has its schematic in `xschem/matched/`. The DDA (`dda`) and the filter (`leapfrog5`) are listed in `signoff/dda.toml` already, and their rows stay pending until they are built.
+Each cell has its schematic in `xschem/matched/`. The three extra quads are there so that every option that the quad offers is signed off somewhere. signoff extracts every library cell with wire resistance (`parasitics = "rc"`). The DDA (`dda`) and the filter (`leapfrog5`) are listed in `signoff/dda.toml` already, and their rows stay pending until they are built.
 
 ## The quad
 
-`matched::quad` draws into the current Magic cell and returns a dict of what it placed: the bounding box, the ring, the port of every net and the gate centre of every unit.
+`matched::quad` draws into the current Magic cell and returns a dict of what it placed: the bounding box, the ring, the port of every net and the channel centre of every unit. Its options are listed with their defaults at the top of `matched/quad.tcl`, and the short form is below.
 
 | Option | Default | Meaning |
 |---|---|---|
 | `-kind` | `nmos` | `nmos` (sg13_hv_nmos in a substrate ring) or `pmos` (sg13_hv_pmos in an n-well ring tied to the common source) |
-| `-w`, `-l` | 10, 2 | Width and length of a unit in um, multiples of 0.01 um, L from the kit's minimum to 10 um |
-| `-nf` | 1 | Fingers a unit |
-| `-ns` | 1 | Devices in series a unit, for lengths past the models' 10 um (one finger each) |
-| `-pattern` | `{ABCD DCBA}` | Two rows of device letters, for example `{AB BA}` for a pair |
-| `-dummies` | 1 | One dummy unit at both ends of each row |
-| `-dummy_net` | the ring's net | Gate, drain and source of the dummies |
+| `-w`, `-l` | 10, 2 | Unit size in um, multiples of 0.01 um |
+| `-nf`, `-ns` | 1, 1 | Fingers a unit, or devices in series a unit (one finger each) for lengths past 10 um |
+| `-pattern` | `{ABCD DCBA}` | Two rows of device letters, each device once a row, for example `{AB BA}` |
+| `-dummies` | 1 | 1 for a dummy unit at both ends of each row, 0 for none |
+| `-dummy_net` | the ring's net | Net of the dummies and of the shield tracks |
 | `-source`, `-bulk` | `s`, `vss` | Common source, and the substrate ring's net of an NMOS quad |
 | `-x`, `-y` | 0, 0 | Lower left corner of the ring |
 
-Device X has its gate on net `gX` and its drain on `dX`. The top row has its gate contacts below and its drain and source contacts above, and the bottom row is its mirror image. Each terminal reaches a Metal3 track in the channel beside its row on a Metal2 stub, and Metal4 straps join the tracks of one net. Every unit sits on one pitch, so the centroids can be compared exactly. Note that the kit's generator moves the channel 0.095 um away from a one-sided gate contact. Both rows move by the same amount in opposite directions, so the common centroid holds.
+Every option goes through `matched::options` (`matched/options.tcl`), so an unknown or misspelled key, a value that is no number, a flag other than 0 or 1 and a malformed net name are refused with a message that names the option. L runs from the kit generator's minimum (0.45 um for NMOS, 0.4 um for PMOS) to 10 um, where the models stop. W starts at the kit's minimum of 0.15 um, but our routing needs more: under 0.44 um the kit's contact metal breaks M1.d, and under 0.78 um the open inner contacts of a series unit break M2.d, so those widths are refused. The source, bulk and dummy nets must differ from every gate and drain net.
 
-`matched::guard_ring psub|nwell llx lly urx ury` draws a closed ring of p+ or n+ with contacts and Metal1 all round, and returns its edges, bounding box and port. Its options are `-net` (the port label), `-space` (box to ring, 0.7 um), `-width` (diffusion width, 0.6 um, at least 0.4 um) and `-fill` (an n-well ring fills its well across the box, the default).
+Device X has its gate on net `gX` and its drain on `dX`. The top row has its gate contacts below and its drain and source contacts above, and the bottom row is its mirror image. Every unit sits on one pitch, so the centroids can be compared exactly. Note that the kit's generator moves the channel 0.095 um away from a one-sided gate contact. Both rows move by the same amount in opposite directions, so the common centroid holds.
+
+The routing is drawn so that every device sees the same wiring, not only the same centroid. We use these rules:
+
+- Each terminal reaches a Metal3 track on a Metal2 stub. Gates share one track a device in the middle channel. Drains and the source have a track in each outer channel, with the drain order of the bottom channel mirrored from the top one. Each device has one unit in each row, so every device ends up with the same total stub length and the same number of crossings.
+- A shield track of the dummy net lies between every two signal tracks, so a gate track couples to the shield and not to another gate.
+- The bottom row's gate stubs climb to Metal4 at the foot of the middle channel, because a Metal2 stub from below would meet the one from above in the same column.
+- Metal4 straps join the drain and source tracks of the two channels. They lie over the dummies or beside the array, at least 1.2 um from any matched diffusion, with shields between them. The first half of the drains is strapped on the left, the rest on the right in mirrored order, and the source on the left.
+- The source is fed at its left strap (its port), and both source tracks are fed from that end. The drop then runs the same way along both rows, so the common centroid cancels it to first order. The shield tracks of the ring's net reach the ring on the left only, so a PMOS quad, whose ring is its source, is fed the same way.
+- No metal above Metal1 lies over any channel.
+
+The straps cost area: signoff's area figure of `quad_nmos` grew from 1254 um2 to 1527 um2.
+
+`matched::guard_ring psub|nwell llx lly urx ury` draws a closed ring of p+ or n+ with contacts and Metal1 all round, and returns its edges, bounding box and port. Its options are `-net` (the port label), `-space` (box to ring, 0.7 um, zero or more), `-width` (diffusion width, 0.6 um, at least 0.4 um) and `-fill` (an n-well ring fills its well across the box, the default).
+
+## Parasitic balance
+
+`check/parasitics.py` reads a quad's extraction and its GDS and prints, for each device, the total capacitance of its gate and drain nets, the coupling of each of its nets to every other device's nets, and the metal area over each unit's channel, layer by layer. `check/extract.tcl` makes both inputs with Magic: a hierarchical extraction with coupling (`extract do coupling`, `ext2spice cthresh 0`) for the capacitances, and a flat one for the devices. We don't take the capacitances from the flat run, because Magic gives gate and drain capacitances about 100 times too large on the flattened cell read from GDS, while the hierarchical run agrees with the sign-off extraction.
+
+The report fails a cell when the gate (or drain) totals of two devices differ by more than 2% of the smaller one or 0.1 fF, whichever is larger, when the gates of two devices couple more than 1 fF, or when the metal over one unit's channel differs from another's by more than 0.001 um2 on any layer. Dummies are the units whose labelled terminals are all on their gate's net, and unlabelled nodes are taken as the inner nodes of series units. An input that can't be read ends the report with status 2.
+
+`make check-parasitics` runs it on every quad. This is what it printed for `quad_nmos` on the layouts of this commit (fF):
+
+| Device | Gate total | Drain total | Own gate to drain | Largest coupling to another gate |
+|---|---|---|---|---|
+| A | 16.174 | 33.566 | 1.222 | 0.250 (gB) |
+| B | 15.982 | 33.584 | 1.218 | 0.281 (gC) |
+| C | 15.945 | 33.602 | 1.218 | 0.281 (gB) |
+| D | 16.028 | 33.965 | 1.220 | 0.252 (gC) |
+
+The gate totals spread by 0.23 fF (1.4%) and the drain totals by 0.40 fF (1.2%), and no metal lies over any channel. The same report on the layouts of the previous routing (commit 2f64934, built in a scratch copy) gave gate totals from 20.4 fF to 22.8 fF and 7.1 fF between neighbouring gates, and a Metal4 strap covered 4.2 um2 of one unit of A and of D. Device A keeps the largest gate total because its top-row stub is the longest one on Metal2, which lies nearer the substrate than the Metal4 of its short bottom-row stub.
 
 ## Tests
 
-`tests/test_centroids.tcl` extracts both demo quads flat with Magic (`check/extract.tcl`), prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
+`tests/test_centroids.tcl` extracts every quad flat with Magic (`check/extract.tcl`), prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. In the other quads every device must share one centroid. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
 
-`tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad at each limit of its options (L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, L off the 10 nm grid, bad patterns, a kind named nokit, a ring under 0.4 um wide).
+`tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad and the ring at each limit of their options: L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, W under the kit's minimum and at and under the widths that the routing needs, L off the 10 nm grid, bad patterns, a kind named nokit, misspelled and unknown keys, a source, bulk or dummy net on a device's net, `-dummies 2`, non-numeric values, a negative ring space and a ring under 0.4 um wide. Every case that draws must also be clean in Magic's DRC, and a refusal of an unknown key must name it.
+
+`tests/test_parasitics.py` runs the parasitic report on cases of our own: totals just inside and just past 2% and 0.1 fF, gate coupling of 0.99 fF and 1.01 fF, metal differing by 0.0009 um2 and 0.0011 um2, each with the larger value on either device, series units, and missing or garbled inputs, which must fail. It also extracts an isolated Metal3 track 30 um by 0.42 um and compares its capacitance with the kit's area and fringe values (2.059 fF by hand, within 10%).
+
+`make render` writes a PNG of every layout to `build/png/` with the kit's layer colours (`check/render.py`).
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | `signoff` | The sign-off (see above) |
-| Magic 8.3 and the kit's magicrc | Layouts, device generation, extraction for the centroid test |
+| Magic 8.3 and the kit's magicrc | Layouts, device generation, extraction for the centroid and parasitic checks |
 | xschem | Schematic netlists |
 | netgen, KLayout, ngspice | Run by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`) | Devices, rules and models |
 | tclsh, GNU make, Python 3 venv | Build and tests; `.ci/run` installs them with apt-get |
+| klayout (Python module, from PyPI into the venv) | Metal over the channels in the parasitic report, and `make render` |
 
-Every package that the project uses so far is served on this machine, so nothing stands in for one yet. The Python environment (`build/venv`, from `requirements.txt`) is made by `make` and holds nothing yet.
+Every package that the project uses so far is served on this machine, so nothing stands in for one yet. The Python environment (`build/venv`, from `requirements.txt`) is made by `make` and holds the klayout module.
