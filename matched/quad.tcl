@@ -137,7 +137,7 @@ proc matched::quad {args} {
     set x0 [snap [+ $x $offset]]
     set y0 [snap [+ $y $offset]]
 
-    # Track centres: net -> list of y; channel -> net -> y
+    # Track centres: net -> list of y, and channel -> net y pairs
     set tracks [dict create]
     foreach {channel nets base direction} [list \
             top $top_channel [+ $y0 $y_channel_top] 1 \

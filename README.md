@@ -86,7 +86,7 @@ The gate totals spread by 0.23 fF (1.4%) and the drain totals by 0.40 fF (1.2%),
 
 `tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad and the ring at each limit of their options: L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, W under the kit's minimum and at and under the widths that the routing needs, L off the 10 nm grid, bad patterns, a kind named nokit, misspelled and unknown keys, a source, bulk or dummy net on a device's net, `-dummies 2`, non-numeric values, a negative ring space and a ring under 0.4 um wide. Every case that draws must also be clean in Magic's DRC, and a refusal of an unknown key must name it.
 
-`tests/test_parasitics.py` runs the parasitic report on cases of our own: totals just inside and just past 2% and 0.1 fF, gate coupling of 0.99 fF and 1.01 fF, metal differing by 0.0009 um2 and 0.0011 um2, each with the larger value on either device, series units, and missing or garbled inputs, which must fail. It also extracts an isolated Metal3 track 30 um by 0.42 um and compares its capacitance with the kit's area and fringe values (2.059 fF by hand, within 10%).
+`tests/test_parasitics.py` runs the parasitic report on cases of our own: totals just inside and just past 2% and 0.1 fF, gate coupling of 0.99 fF and 1.01 fF, metal differing by 0.0009 um2 and 0.0011 um2, each with the larger value on either device, series units, and missing or garbled inputs, which must fail. It also extracts an isolated Metal3 track 30 um by 0.42 um and compares its capacitance with the 2.059 fF worked out in the test from the kit's area and fringe values, within 10%.
 
 `make render` writes a PNG of every layout to `build/png/` with the kit's layer colours (`check/render.py`).
 
