@@ -16,6 +16,7 @@ LIBRARY := $(wildcard matched/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+EXTRACTED := $(QUADS:%=build/extract/%_flat.ext)
 
 .PHONY: all test layouts netlists signoff check-centroids check-options check-parasitics \
 	render review clean
@@ -48,6 +49,13 @@ build/netlist/%.spice: xschem/matched/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "a symbol is missing in $<"; rm -f $@; exit 1; }
 
+# Magic's extraction of each quad for our own checks: the flat .ext for the
+# devices, and hierarchical/CELL.spice with coupling for the capacitances
+build/extract/%_flat.ext: build/gds/%.gds check/extract.tcl
+	@mkdir -p build/extract
+	CELL=$* OUT=build/extract $(MAGIC) check/extract.tcl > build/extract/$*.txt 2>&1 || \
+		{ tail -n 5 build/extract/$*.txt; exit 1; }
+
 # signoff prints its verdict last; OPEN exits 0, FAIL and ERROR do not
 signoff: layouts netlists
 	@mkdir -p build/log
@@ -57,7 +65,7 @@ signoff: layouts netlists
 		exit 1
 
 # Centroids of the demo quads, read back from their layouts
-check-centroids: layouts
+check-centroids: $(EXTRACTED)
 	tclsh tests/test_centroids.tcl
 
 # Options of the quad and the ring that must be refused
@@ -68,11 +76,8 @@ check-options:
 	@grep -E '^(pass|FAIL|option)' build/log/options.txt
 
 # Parasitic balance of every quad from its extraction, then the report's own tests
-check-parasitics: $(VENV)/done layouts
-	@mkdir -p build/parasitics
+check-parasitics: $(VENV)/done $(EXTRACTED)
 	@status=0; for cell in $(QUADS); do \
-		CELL=$$cell OUT=build/parasitics $(MAGIC) check/extract.tcl > build/parasitics/$$cell.txt 2>&1 || \
-			{ echo "extraction of $$cell failed, see build/parasitics/$$cell.txt"; status=1; continue; }; \
 		$(VENV)/bin/python check/parasitics.py $$cell || status=1; \
 		echo; \
 	done; exit $$status

@@ -3,7 +3,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set failures 0
 
 proc report {ok what} {
@@ -66,17 +65,10 @@ foreach {name why} {
     report [expr {$status != 0}] "$name fails ($why)"
 }
 
-# Demo quads, extracted flat by Magic
-file mkdir build/units
+# Every quad, extracted flat by Magic (make's build/extract)
 set shared {quad_pmos {gA gB gC gD} quad_nmos_nf2 {gA gB gC gD} quad_nmos_ns2 {gA gB gC gD} pair_pmos {gA gB}}
 foreach cell [list quad_nmos {*}[dict keys $shared]] {
-    set ::env(CELL) $cell
-    set ::env(OUT) build/units
-    if {[catch {exec magic -dnull -noconsole -rcfile $magicrc check/extract.tcl >& build/units/$cell.txt}]} {
-        report 0 "$cell: extraction (see build/units/$cell.txt)"
-        continue
-    }
-    lassign [centroids build/units/${cell}_flat.ext] status output
+    lassign [centroids build/extract/${cell}_flat.ext] status output
     if {$status != 0} {
         report 0 "$cell: centroid script: $output"
         continue

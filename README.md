@@ -82,7 +82,7 @@ The gate totals spread by 0.23 fF (1.4%) and the drain totals by 0.40 fF (1.2%),
 
 ## Tests
 
-`tests/test_centroids.tcl` extracts every quad flat with Magic (`check/extract.tcl`), prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. In the other quads every device must share one centroid. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
+`tests/test_centroids.tcl` reads the flat extraction of every quad, which `make` writes to `build/extract/` with `check/extract.tcl` once for both own checks, prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. In the other quads every device must share one centroid. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
 
 `tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad and the ring at each limit of their options: L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, W under the kit's minimum and at and under the widths that the routing needs, L off the 10 nm grid, bad patterns, a kind named nokit, misspelled and unknown keys, a source, bulk or dummy net on a device's net, `-dummies 2`, non-numeric values, a negative ring space and a ring under 0.4 um wide. Every case that draws must also be clean in Magic's DRC, and a refusal of an unknown key must name it.
 
