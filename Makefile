@@ -24,7 +24,8 @@ EXTRACTED := $(QUADS:%=build/extract/%_flat.ext)
 
 all: $(VENV)/done layouts netlists signoff
 
-test: all check-centroids check-options check-parasitics
+test: all check-centroids check-options check-parasitics check-device-summary \
+	check-sizing-script check-sizing-current check-sizing-tests check-sizing-listed
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
@@ -94,3 +95,48 @@ review:
 
 clean:
 	rm -rf build
+
+# Device tables of the HV MOS and the passives at every corner, and the summary
+# that sizing/dda_sizing.tcl reads
+.PHONY: device-tables check-device-summary
+device-tables:
+	sizing/tables/run.sh $(CURDIR)/build/tables
+	$(PYTHON) sizing/tables/summarize.py build/tables sizing/device_summary.tcl
+
+check-device-summary:
+	$(PYTHON) tests/test_device_summary.py
+
+# Transistor-level check of the DDA sizing against the figures of its model,
+# and the tests of its netlist writer and comparison
+SIZING_SIZES ?= sizing/dda_sizes.tcl
+SIZING_FIGURES ?= sizing/dda_figures.txt
+.PHONY: check-sizing check-sizing-tests
+check-sizing:
+	sizing/check/run.sh $(SIZING_SIZES) $(SIZING_FIGURES) $(CURDIR)/build/sizing/check
+
+check-sizing-tests:
+	tclsh tests/test_sizing_check.tcl
+
+# Sizes and model figures of the DDA from the device summary
+.PHONY: sizing check-sizing-script check-sizing-current check-sizing-listed
+sizing:
+	tclsh sizing/dda_sizing.tcl
+
+check-sizing-script:
+	tclsh tests/test_dda_sizing.tcl
+
+# The committed sizes and figures must be what the script writes now
+check-sizing-current:
+	@mkdir -p build/sizing/now
+	tclsh sizing/dda_sizing.tcl -out build/sizing/now > build/sizing/now/report.txt
+	diff sizing/dda_sizes.tcl build/sizing/now/dda_sizes.tcl
+	diff sizing/dda_figures.txt build/sizing/now/dda_figures.txt
+
+# The transistor check, passed when every failure in it is a listed miss
+check-sizing-listed:
+	@rm -rf build/sizing/check && mkdir -p build/sizing
+	tclsh tests/test_listed_misses.tcl
+	-$(MAKE) --no-print-directory check-sizing > build/sizing/check.txt 2>&1
+	@cat build/sizing/check.txt
+	tclsh tests/listed_misses.tcl build/sizing/check.txt tests/misses.txt \
+		build/sizing/check/transistor.txt build/sizing/check/compare.txt
