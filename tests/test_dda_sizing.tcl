@@ -65,8 +65,36 @@ set missing /tmp/dda_sizing_test_missing_[pid].tcl
 file delete $missing
 refuses tables_missing_file {cannot read} [list sizing::load_tables $missing]
 
+# broken tables are derived from the committed ones at run time
 set scratch /tmp/dda_sizing_test.[pid]
 file delete -force $scratch
+file mkdir $scratch
+set good $sizing::tables
+proc variant {name tables {tail ""}} {
+    global scratch
+    set path [file join $scratch tables_$name.tcl]
+    set channel [open $path w]
+    puts $channel "set device_summary [list $tables]$tail"
+    close $channel
+    return $path
+}
+proc without {tables args} {
+    dict unset tables {*}$args
+    return $tables
+}
+proc with {tables value args} {
+    dict set tables {*}$args $value
+    return $tables
+}
+set follower [dict get $good tt_hot pmos follower]
+lset follower 0 0 1,2e-08
+set paths [dict create \
+    no_key [variant no_key [without $good ss_cold pmos cgd_per_um]] \
+    garbled [variant garbled [with $good $follower tt_hot pmos follower]] \
+    no_corner [variant no_corner [dict remove $good ss_hot]] \
+    not_tcl [variant not_tcl $good " \{"] \
+    empty [variant empty [with $good {} tt pmos kprime]]]
+
 foreach {name pattern} {
     no_key    {ss_cold pmos has no cgd_per_um}
     garbled   {tt_hot pmos follower holds '1,2e-08'}
@@ -74,12 +102,7 @@ foreach {name pattern} {
     not_tcl   {does not parse}
     empty     {tt pmos kprime}
 } {
-    set path [file join $cases sizing_tables_$name.tcl]
-    if {![file readable $path]} {
-        report tables_$name 0 "no test input $path"
-        report tables_${name}_command 0 "no test input $path"
-        continue
-    }
+    set path [dict get $paths $name]
     refuses tables_$name $pattern [list sizing::load_tables $path]
 
     set out [file join $scratch $name]
