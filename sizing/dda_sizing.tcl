@@ -672,6 +672,7 @@ proc sizing::offset_monte_carlo {op sizes choices {samples 200} {seed 11}} {
     lassign [mismatch tt $mirror [dict get $sizes mirror w] [dict get $sizes mirror l]] mvt mbeta
     set rw [dict get $sizes degeneration w]
     set rl [dict get $sizes degeneration l]
+    # rppd sheet mismatch of the kit's model: 1.5% over the square root of the area in um2
     set rsigma [expr {0.015 / sqrt($rw * $rl)}]
 
     set gm1 [dict get $op gm1]

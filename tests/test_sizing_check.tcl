@@ -48,18 +48,30 @@ report [expr {[count $text {m=}] == 0}] "no m= anywhere"
 report [expr {[count $text {^XQA1 y0 vpp s1 s1 sg13_hv_pmos w=60u l=5u$}] == 1}] \
     "quad device a of transconductor 1 drains into y0 at 60/5 um"
 
-# Sizes that must be refused
-foreach {name why} {
-    long_l          "quad L of 10.005 um"
-    no_key          "missing mirror"
-    garbled         "tail width 3O"
-    zero            "zero stage2 length"
-    topology        "Miller compensation"
-    unknown_device  "rz as rhigh"
+# Sizes that must be refused, each the example with one line changed
+set channel [open tests/cases/sizing_sizes_example.tcl]
+set example [read $channel]
+close $channel
+foreach {name why from to} {
+    long_l          "quad L of 10.005 um"  "quad {device pmos w 60 l 5}"      "quad {device pmos w 60 l 10.005}"
+    no_key          "missing mirror"       "mirror {device nmos w 120 l 4}"   ""
+    garbled         "tail width 3O"        "tail {device pmos w 32 l 2}"      "tail {device pmos w 3O l 2}"
+    zero            "zero stage2 length"   "stage2 {device nmos w 20 l 0.5}"  "stage2 {device nmos w 20 l 0}"
+    topology        "Miller compensation"  "compensation indirect"            "compensation miller"
+    unknown_device  "rz as rhigh"          "rz {device rppd w 2 l 20}"        "rz {device rhigh w 2 l 20}"
 } {
+    set sizes [file join $scratch sizes_$name.tcl]
+    set changed [string map [list $from $to] $example]
+    if {$changed eq $example} {
+        report 0 "case $name: '$from' is not in the example sizes"
+        continue
+    }
+    set channel [open $sizes w]
+    puts -nonewline $channel $changed
+    close $channel
     set netlist [file join $scratch $name.spice]
     file delete $netlist
-    lassign [run sizing/check/netlist.tcl tests/cases/sizing_sizes_$name.tcl $netlist] status output
+    lassign [run sizing/check/netlist.tcl $sizes $netlist] status output
     report [expr {$status != 0 && ![file exists $netlist] && [string match "netlist: *" $output]}] \
         "refused, $why: $output"
 }
