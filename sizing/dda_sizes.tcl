@@ -9,16 +9,16 @@ set dda_sizes {
     cascode_source {device pmos w 4.0 l 2}
     cascode_diode1 {device nmos w 10 l 1}
     cascode_diode2 {device nmos w 20 l 1}
-    tail {device pmos w 32.0 l 2}
-    quad {device pmos w 67.5 l 5}
+    tail {device pmos w 28.0 l 2}
+    quad {device pmos w 39.8 l 2.5}
     follower {device pmos w 20 l 1}
-    follower_source {device pmos w 2.0 l 2}
+    follower_source {device pmos w 0.8 l 2}
     quad_cascode {device pmos w 40 l 0.5}
-    mirror {device nmos w 145.5 l 3.2}
+    mirror {device nmos w 139.2 l 3.5}
     mirror_cascode {device nmos w 40 l 1}
-    degeneration {device rppd w 4.0 l 57.3}
-    stage2 {device nmos w 20 l 0.5}
-    stage2_load {device pmos w 56.0 l 2}
-    cc {device cmim w 25 l 25}
+    degeneration {device rppd w 4.0 l 43.4}
+    stage2 {device nmos w 10 l 0.5}
+    stage2_load {device pmos w 52.0 l 2}
+    cc {device cmim w 24 l 24}
     rz {device rppd w 2 l 30}
 }

@@ -90,6 +90,8 @@ set follower [dict get $good tt_hot pmos follower]
 lset follower 0 0 1,2e-08
 set paths [dict create \
     no_key [variant no_key [without $good ss_cold pmos cgd_per_um]] \
+    no_gds_vds [variant no_gds_vds [without $good tt nmos gds_vds]] \
+    no_vt_shift [variant no_vt_shift [without $good ff_hot pmos vt_shift_l]] \
     garbled [variant garbled [with $good $follower tt_hot pmos follower]] \
     no_corner [variant no_corner [dict remove $good ss_hot]] \
     not_tcl [variant not_tcl $good " \{"] \
@@ -97,6 +99,8 @@ set paths [dict create \
 
 foreach {name pattern} {
     no_key    {ss_cold pmos has no cgd_per_um}
+    no_gds_vds {tt nmos has no gds_vds}
+    no_vt_shift {ff_hot pmos has no vt_shift_l}
     garbled   {tt_hot pmos follower holds '1,2e-08'}
     no_corner {ss_hot}
     not_tcl   {does not parse}
@@ -139,6 +143,70 @@ foreach {decides a b worst} {
             "picked $picked, expected $worst"
     }
 }
+
+# Rz pick: enough gain margin at every corner comes before the UGF and phase margin
+# margin; rows of one corner, margins min(ugf/22, pm/58)
+set steady {tt {ugf_mhz 24 pm_deg 60 gain_margin_db 10.5}}
+set steadier {tt {ugf_mhz 26 pm_deg 64 gain_margin_db 12}}
+set ringing {tt {ugf_mhz 30 pm_deg 70 gain_margin_db 9.9}}
+foreach {name candidates expected} [list \
+    guard_first  [list 20 $ringing 30 $steady] 30 \
+    guard_second [list 30 $steady 20 $ringing] 30 \
+    margin_first  [list 20 $steadier 30 $steady] 20 \
+    margin_second [list 30 $steady 20 $steadier] 20 \
+    none_stable [list 20 $ringing 30 [dict create tt {ugf_mhz 20 pm_deg 50 gain_margin_db 9}]] 20 \
+] {
+    set picked [sizing::pick_rz $candidates]
+    report pick_rz_$name [expr {$picked == $expected}] "picked $picked, expected $expected"
+}
+refuses pick_rz_no_candidates {no candidates} {sizing::pick_rz {}}
+refuses pick_rz_no_gain_margin {gain_margin_db} {sizing::pick_rz {20 {tt {ugf_mhz 30 pm_deg 70}}}}
+
+# least saturation margin, both orders
+foreach {name devices expected} {
+    cascode_first {cascode {vds 0.30 vdsat 0.20} quad {vds 0.40 vdsat 0.32}} quad
+    quad_first    {quad {vds 0.40 vdsat 0.32} cascode {vds 0.30 vdsat 0.20}} quad
+} {
+    lassign [sizing::least_saturation $devices] margin device
+    report least_saturation_$name [expr {$device eq $expected && [near $margin 0.08 1e-9]}] \
+        "picked $device at $margin V, expected $expected at 0.08 V"
+}
+refuses least_saturation_empty {no devices} {sizing::least_saturation {}}
+
+# saturation voltage: Vov/(1 + eta), never below 4 kT/q (103.5 mV at 27 C, 80.4 mV at -40 C)
+foreach {name arguments expected} {
+    strong  {tt nmos 0.30 0.2} 0.25
+    weak    {tt nmos 0.05 0.2} 0.10346
+    cold    {tt_cold nmos 0.05 0.2} 0.08037
+} {
+    set value [sizing::saturation_voltage {*}$arguments]
+    report saturation_voltage_$name [near $value $expected 1e-3] "got $value, expected $expected"
+}
+
+# output conductance: the table is read at Vds - Vdsat, so a drain 0.1 V higher
+# with a Vdsat 0.1 V higher reads the same, and a higher drain alone reads less
+set base [sizing::output_conductance tt nmos 1.0 0.3 0.2]
+set moved [sizing::output_conductance tt nmos 1.0 0.4 0.3]
+set higher [sizing::output_conductance tt nmos 1.0 0.5 0.2]
+report output_conductance_shift [near $moved $base 1e-9] "gds/Id $moved at 0.4/0.3 V, $base at 0.3/0.2 V"
+report output_conductance_falls [expr {$higher < $base}] "gds/Id $higher at 0.5 V, $base at 0.3 V"
+
+# body effect: gmb = gm * dVt/dVsb, worked out here from the tt nmos table at Vsb 1 V
+set vt_points [dict get $sizing::tables tt nmos vt_vsb]
+set eta [expr {([sizing::interpolate $vt_points 1.25] - [sizing::interpolate $vt_points 0.75]) / 0.5}]
+set device [sizing::mos tt nmos 20 2 10e-6 1.0]
+set ratio [expr {[dict get $device gmb] / [dict get $device gm]}]
+report mos_gmb_over_gm [near $ratio $eta 1e-9] "gmb/gm $ratio, dVt/dVsb from the table $eta"
+report mos_gmb_over_gm_range [expr {$eta > 0.05 && $eta < 0.6}] "dVt/dVsb $eta is outside 0.05 to 0.6"
+
+# threshold against length: at the same current per square, a device 0.5 um long
+# differs in Vgs from one 2 um long by the difference of the table's shifts
+set shifts [dict get $sizing::tables tt pmos vt_shift_l]
+set expected [expr {[lindex [lsearch -inline -real -index 0 $shifts 0.5] 1] - [lindex [lsearch -inline -real -index 0 $shifts 2] 1]}]
+set short [dict get [sizing::mos tt pmos 10 0.5 20e-6] vgs]
+set long [dict get [sizing::mos tt pmos 10 2 5e-6] vgs]
+report mos_vgs_length_shift [expr {abs(($short - $long) - $expected) < 1e-9 && abs($expected) > 0.01}] \
+    "Vgs at 0.5 um less Vgs at 2 um is [expr {$short - $long}] V, the table's shifts give $expected V"
 
 # unknown choice
 refuses unknown_choice {nonsense} {sizing::size {nonsense 1}}

@@ -15,9 +15,11 @@ GENERATOR = ROOT / "sizing" / "tables" / "summarize.py"
 SUMMARY = ROOT / "sizing" / "device_summary.tcl"
 
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-MOS_KEYS = ("kprime", "vt0", "vt_vsb", "gm_id", "vov_square", "gds_id", "cgg_per_um2",
-            "cgs_per_um2", "cgd_per_um", "cdb_per_um", "csb_per_um", "avt", "abeta",
-            "dw_mm", "dl_mm", "follower")
+MOS_KEYS = ("kprime", "vt0", "vt_vsb", "gm_id", "vov_square", "gds_id", "gds_vds", "vt_shift_l",
+            "cgg_per_um2", "cgs_per_um2", "cgd_per_um", "cdb_per_um", "csb_per_um", "avt",
+            "abeta", "dw_mm", "dl_mm", "follower")
+GDS_LENGTHS = (0.5, 1, 2, 4, 8, 10)
+GDS_VDS_STEPS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0)
 
 
 def generate(tables, output, limits=GOOD / "limits.toml", models=KIT):
@@ -60,6 +62,28 @@ class Generator(unittest.TestCase):
         self.assertNotEqual(status, 0, output)
         self.assertIn(reason, output)
         self.assertFalse(self.output.exists())
+
+    # broken variants of the good case
+    def edit(self, name, old, new):
+        path = self.tables / name
+        text = path.read_text()
+        self.assertEqual(text.count(old), 1, f"'{old.strip()}' in {name}")
+        path.write_text(text.replace(old, new))
+
+    def edit_rows(self, name, start, change):
+        """Passes the words of every line beginning with `start` to change; None drops the line."""
+        path = self.tables / name
+        lines, hits = [], 0
+        for line in path.read_text().splitlines():
+            if line.startswith(start):
+                hits += 1
+                words = change(line.split())
+                if words is None:
+                    continue
+                line = " ".join(words)
+            lines.append(line)
+        self.assertGreater(hits, 0, f"no line of {name} begins with '{start}'")
+        path.write_text("\n".join(lines) + "\n")
 
     def test_first_line(self):
         first = self.passes().read_text().splitlines()[0]
@@ -106,6 +130,57 @@ class Generator(unittest.TestCase):
         self.assertAlmostEqual(float(tcl_get(summary, "tt", "rppd", "r_unit")), 2640.0, delta=1e-3)
         self.assertAlmostEqual(float(tcl_get(summary, "tt", "cmim", "c_per_um2")), 1.5e-15, delta=1e-19)
 
+    # The case currents are those of table gds times 1 + lam (Vds - 1) with lam = 0.1/L,
+    # so gds/Id = lam / (1 + lam (Vds - 1)), for example 0.2 / 0.81 = 0.2469 at L 0.5 um
+    # and Vds 0.05 V, and lam itself at 1 V
+    def test_gds_vds(self):
+        summary = self.passes()
+        for device in ("nmos", "pmos"):
+            triples = numbers(tcl_get(summary, "tt", device, "gds_vds"))
+            grid = [(length, vds) for length in GDS_LENGTHS for vds in GDS_VDS_STEPS]
+            self.assertEqual(list(zip(triples[0::3], triples[1::3])), grid)
+            self.assertAlmostEqual(triples[2] / (0.2 / 0.81), 1, delta=1e-4)
+            for length, vds, ratio in zip(triples[0::3], triples[1::3], triples[2::3]):
+                slope = 0.1 / length
+                expected = slope / (1 + slope * (vds - 1))
+                self.assertAlmostEqual(ratio / expected, 1, delta=1e-4,
+                                       msg=f"{device} L {length} um, Vds {vds} V")
+
+    def test_gds_vds_missing_rows(self):
+        self.edit_rows("tt_nmos.txt", "2 0.25 ", lambda words: None)
+        self.fails("tt_nmos.txt: no gds_vds sweep at l_um 2 and vds 0.25")
+
+    def test_gds_vds_garbled_row(self):
+        self.edit_rows("tt_nmos.txt", "4 0.4 0.70 ", lambda words: words[:3] + words[4:])
+        self.fails("6 fields where table gds_vds has 7")
+
+    def test_gds_vds_not_positive(self):
+        def falling(words):
+            words[4], words[6] = words[6], words[4]
+            return words
+        self.edit_rows("tt_pmos.txt", "1 0.7 ", falling)
+        self.fails("tt_pmos.txt: gds_vds at l_um 1 and vds 0.7: gds/Id = -")
+
+    # The case's table gds is the same square law at every length, so every shift is 0
+    # within the 0.1 mV that its output slope (lam = 0.1/L, 10 mV above 1 V) moves it;
+    # drawn 50 mV lower at L 0.5 um, the same currents give a shift of -50 mV there only.
+    def test_vt_shift_l(self):
+        pairs = numbers(tcl_get(self.passes(), "tt", "nmos", "vt_shift_l"))
+        self.assertEqual(pairs[0::2], list(GDS_LENGTHS))
+        for length, shift in zip(pairs[0::2], pairs[1::2]):
+            self.assertAlmostEqual(shift, 0.0, delta=1e-3, msg=f"L {length} um")
+        self.output.unlink()
+
+        def lower(words):
+            if words[0] == "0.5" and len(words) == 6:
+                words[1] = f"{float(words[1]) - 0.05:.2f}"
+            return words
+        self.edit_rows("tt_nmos.txt", "0.5 0.", lower)
+        pairs = numbers(tcl_get(self.passes(), "tt", "nmos", "vt_shift_l"))
+        for length, shift in zip(pairs[0::2], pairs[1::2]):
+            expected = -0.05 if length == 0.5 else 0.0
+            self.assertAlmostEqual(shift, expected, delta=1e-3, msg=f"L {length} um")
+
     def test_kit_mismatch(self):
         summary = self.passes()
         self.assertEqual(float(tcl_get(summary, "tt", "nmos", "avt")), 0.011)
@@ -121,11 +196,11 @@ class Generator(unittest.TestCase):
         self.fails("tt_rppd.txt: empty")
 
     def test_missing_key(self):
-        shutil.copy(CASES / "device_tables_no_key" / "tt_nmos.txt", self.tables)
+        self.edit("tt_nmos.txt", "cgg 6e-14\n", "")
         self.fails("no cgg in values caps")
 
     def test_garbled_line(self):
-        shutil.copy(CASES / "device_tables_garbled" / "tt_pmos.txt", self.tables)
+        self.edit("tt_pmos.txt", "\n1.40 2.02500000e-04 0.0\n", "\n0.35 1,2e-08 0.0\n")
         self.fails("'1,2e-08' is no number")
 
     def test_missing_corner(self):
@@ -146,6 +221,25 @@ class Summary(unittest.TestCase):
                     self.assertTrue(numbers(tcl_get(SUMMARY, corner, device, key)))
             for device, key in (("rppd", "rsheet"), ("rppd", "r_unit"), ("cmim", "c_per_um2")):
                 self.assertGreater(float(tcl_get(SUMMARY, corner, device, key)), 0)
+
+    # At 1 V the rows repeat gds_id, and up to 0.5 V gds/Id falls as the device saturates
+    def test_gds_vds(self):
+        grid = [(length, vds) for length in GDS_LENGTHS for vds in GDS_VDS_STEPS]
+        for corner in CORNERS:
+            for device in ("nmos", "pmos"):
+                where = f"{corner} {device}"
+                triples = numbers(tcl_get(SUMMARY, corner, device, "gds_vds"))
+                rows = list(zip(triples[0::3], triples[1::3], triples[2::3]))
+                self.assertEqual([row[:2] for row in rows], grid, where)
+                self.assertTrue(all(ratio > 0 for _, _, ratio in rows), where)
+                pairs = numbers(tcl_get(SUMMARY, corner, device, "gds_id"))
+                for length, ratio in zip(pairs[0::2], pairs[1::2]):
+                    sweep = [row[2] for row in rows if row[0] == length]
+                    self.assertAlmostEqual(sweep[GDS_VDS_STEPS.index(1.0)] / ratio, 1, delta=0.01,
+                                           msg=f"{where} L {length} um")
+                    saturating = sweep[:GDS_VDS_STEPS.index(0.5) + 1]
+                    self.assertEqual(saturating, sorted(saturating, reverse=True),
+                                     f"{where} L {length} um")
 
 
 if __name__ == "__main__":

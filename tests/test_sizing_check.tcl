@@ -87,7 +87,7 @@ proc line {output verdict corner figure} {
 }
 
 lassign [compare model model] status output
-report [expr {$status == 0 && [count $output {^pass }] == 6}] "equal tables pass six comparisons"
+report [expr {$status == 0 && [count $output {^pass }] == 13}] "equal tables pass thirteen comparisons"
 
 lassign [compare model ugf_19] status output
 report [expr {$status == 0 && [line $output pass tt ugf_mhz]}] "UGF 19 % off passes"
@@ -101,16 +101,60 @@ report [expr {$status == 0 && [line $output pass ss_hot pm_deg]}] "phase margin 
 lassign [compare model pm_5p1] status output
 report [expr {$status != 0 && [line $output FAIL ss_hot pm_deg]}] "phase margin 5.1 degrees off fails"
 
-# The worst corner comes from the model table only
+lassign [compare model gain_2p9] status output
+report [expr {$status == 0 && [line $output pass ff_cold gain_margin_db]}] "gain margin 2.9 dB off passes"
+
+lassign [compare model gain_3p1] status output
+report [expr {$status != 0 && [line $output FAIL ff_cold gain_margin_db]}] "gain margin 3.1 dB off fails"
+
+lassign [compare model no_gain] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no gain_margin_db at tt} $output]}] \
+    "a transistor table without the gain margin fails"
+
+foreach {case ok why} {
+    sigma_19      1 "offset sigma 19 % high passes"
+    sigma_21      0 "offset sigma 21 % high fails"
+    sigma_low_19  1 "offset sigma 19 % low passes"
+    sigma_low_21  0 "offset sigma 21 % low fails"
+} {
+    lassign [compare model $case] status output
+    set verdict [expr {$ok ? "pass" : "FAIL"}]
+    report [expr {($status == 0) == $ok && [line $output $verdict tt offset_sigma_mv]}] $why
+}
+
+lassign [compare model mean_0p49] status output
+report [expr {$status == 0 && [line $output pass tt offset_mean_mv]}] \
+    "offset mean 0.49 mV from the systematic offset passes"
+
+lassign [compare model mean_0p51] status output
+report [expr {$status != 0 && [line $output FAIL tt offset_mean_mv]}] \
+    "offset mean 0.51 mV from the systematic offset fails"
+
+lassign [compare model no_offset] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no offset_sigma_mv line} $output]}] \
+    "a transistor table without the offset line fails"
+
+lassign [compare no_offset model] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no offset_sigma_mv line} $output]}] \
+    "a model table without the offset line fails"
+
+lassign [compare model no_mean] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no mean in its offset line} $output]}] \
+    "an offset line without the mean fails"
+
+# Every corner of the model table is compared, whichever it names worst; the
+# UGF at ff_cold is 50 % high one way and 33 % low the other
 lassign [compare model worst_ff_cold] status output
-report [expr {$status == 0 && [line $output pass ss_hot ugf_mhz]
-              && ![regexp -line {^\S+ +ff_cold } $output]}] \
-    "model worst ss_hot, transistor worst ff_cold: ss_hot is compared"
+report [expr {$status != 0 && [line $output FAIL ff_cold ugf_mhz] && [line $output pass ss_hot ugf_mhz]}] \
+    "model ff_cold UGF 30 MHz, transistor 45 MHz: ff_cold fails"
 
 lassign [compare worst_ff_cold model] status output
-report [expr {$status != 0 && [line $output FAIL ff_cold ugf_mhz]
-              && ![line $output {\S+} ss_hot ugf_mhz]}] \
-    "model worst ff_cold, transistor worst ss_hot: ff_cold is compared"
+report [expr {$status != 0 && [line $output FAIL ff_cold ugf_mhz] && [line $output pass ss_hot ugf_mhz]}] \
+    "model ff_cold UGF 45 MHz, transistor 30 MHz: ff_cold fails"
+
+lassign [compare no_worst model] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* names no worst corner} $output]}] \
+    "a model table that names no worst corner fails"
 
 lassign [compare model no_gm] status output
 report [expr {$status != 0 && [regexp -line {^FAIL .*gm_us = - at ss_hot} $output]}] \

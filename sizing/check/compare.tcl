@@ -1,9 +1,15 @@
 # Compares the transistor-level figures of the DDA with those of its model
 # usage: tclsh sizing/check/compare.tcl MODEL TRANSISTOR
 
-# Limits: relative for UGF and gm, in degrees for the phase margin
+# Limits: relative for UGF and gm, in degrees for the phase margin, in dB for
+# the gain margin, which the model's choice of Rz keeps at 10 dB or more.
+# The offset sigma of 200 samples has a standard error near 5%, and the mean
+# is compared with the model's systematic offset at tt.
 set ugf_limit 0.20
 set pm_limit 5.0
+set gain_margin_limit 3.0
+set sigma_limit 0.20
+set mean_limit 0.5
 set gm_limit 0.15
 set gm_corners {tt ss_hot}
 set corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
@@ -34,7 +40,7 @@ proc finish {} {
 }
 
 # Returns a dict corner -> figure -> value, with the worst corner under the key
-# worst. The model's offset line is not compared.
+# worst and the offset line, names and values, under the key offset.
 proc read_table {path} {
     global corners
     if {[catch {open $path} channel]} {
@@ -75,7 +81,9 @@ proc read_table {path} {
         if {$corner eq "offset_sigma_mv"} {
             if {[llength $line] % 2 != 0} {
                 problem "$path:$number is not a list of names and values: $line"
+                continue
             }
+            dict set table offset $line
             continue
         }
         if {$corner ni $corners} {
@@ -146,20 +154,67 @@ lassign $argv model_path transistor_path
 set model [read_table $model_path]
 set transistor [read_table $transistor_path]
 
-# Loop figures at tt and at the model's worst corner
-set loop_corners {tt}
+# Loop figures at every corner of the model table, which must name its worst
 if {![dict exists $model worst]} {
     problem "$model_path names no worst corner"
-} elseif {[dict get $model worst] ne "tt"} {
-    lappend loop_corners [dict get $model worst]
 }
-foreach corner $loop_corners {
-    relative $corner ugf_mhz $ugf_limit
-    absolute $corner pm_deg $pm_limit deg
+foreach corner $corners {
+    if {[dict exists $model $corner]} {
+        relative $corner ugf_mhz $ugf_limit
+        absolute $corner pm_deg $pm_limit deg
+    }
 }
 
 foreach corner $gm_corners {
     relative $corner gm_us $gm_limit
+}
+
+# Gain margin at every corner of the model table
+foreach corner $corners {
+    if {[dict exists $model $corner]} {
+        absolute $corner gain_margin_db $gain_margin_limit dB
+    }
+}
+
+# Offset at tt: the model's Monte Carlo sigma and systematic offset against the
+# transistor Monte Carlo
+proc offset_figure {table path name} {
+    if {![dict exists $table offset]} {
+        problem "$path has no offset_sigma_mv line"
+        return ""
+    }
+    set line [dict get $table offset]
+    if {$name eq "offset_sigma_mv"} {
+        set value [lindex $line 1]
+    } elseif {[dict exists [lrange $line 2 end] $name]} {
+        set value [dict get [lrange $line 2 end] $name]
+    } else {
+        problem "$path has no $name in its offset line"
+        return ""
+    }
+    if {![string is double -strict $value]} {
+        problem "$path has $name = $value in its offset line, not a number"
+        return ""
+    }
+    return $value
+}
+set expected [offset_figure $model $model_path offset_sigma_mv]
+set measured [offset_figure $transistor $transistor_path offset_sigma_mv]
+if {$expected ne "" && $measured ne ""} {
+    if {$expected <= 0} {
+        problem "$model_path has offset_sigma_mv = $expected, not positive"
+    } else {
+        set off [expr {abs($measured - $expected) / $expected}]
+        report [expr {$off <= $sigma_limit}] tt offset_sigma_mv $expected $measured \
+            [format "%.1f%%" [expr {100 * $off}]] [format "%g%%" [expr {100 * $sigma_limit}]]
+    }
+}
+set expected [figure $model $model_path tt vos_sys_mv]
+set measured [offset_figure $transistor $transistor_path mean]
+if {$expected ne "" && $measured ne ""} {
+    set off [expr {abs($measured - $expected)}]
+    report [expr {$off <= $mean_limit}] tt offset_mean_mv $expected $measured \
+        [format "%.2f mV" $off] [format "%g mV" $mean_limit]
 }
 
 finish

@@ -11,12 +11,14 @@ Vsupply vdd 0 3.3
 Ibias vdd ibias {ibias}
 Vcm cm 0 {vcm}
 
-* follower, with the loop opened for AC at vnp
+* follower, with 1 V of AC in series between out and vnp
 Xdda vdd 0 cm cm vnp cm out ibias dda
-Lfeedback out vnp 1k
-Cinject vnp inject 1
-Vinject inject 0 dc 0 ac 1
+Vinject vnp out dc 0 ac 1
 Cload out 0 10p
+
+* The follower's operating point does not converge by gmin stepping at the cold
+* corners; 1 Tohm from every node to ground lets source stepping finish.
+.options rshunt=1e12
 
 .control
 op
@@ -35,6 +37,14 @@ meas ac ugf when loop_db=0 cross=1
 meas ac ugf_phase find loop_deg when loop_db=0 cross=1
 let ugf_mhz = ugf / 1e6
 let pm_deg = 180 + ugf_phase
-print dc_gain_db ugf_mhz pm_deg
+
+* a loop gain that comes back up to 0 dB has a later crossing with less margin
+meas ac last_phase find loop_deg when loop_db=0 cross=last
+let pm_last = 180 + last_phase
+
+* gain margin where the phase first reaches -180 degrees
+meas ac gm_at find loop_db when loop_deg=-180 cross=1
+let gain_margin_db = -gm_at
+print dc_gain_db ugf_mhz pm_deg pm_last gain_margin_db
 .endc
 .end

@@ -1,4 +1,4 @@
-Drain current of six HV MOS lengths at W 10u, at Vds 0.99 V and 1.01 V
+Drain current of six HV MOS lengths at W 10u, 10 mV either side of Vds 1 V and of twelve Vds from 0.05 V to 2 V
 .lib cornerMOShv.lib mos_tt
 .temp 27
 
@@ -47,6 +47,34 @@ foreach k 1 2 3 4 5 6
   let id_hi = abs(i(vm$k))
   wrdata gds.txt l_um vgs vds_lo id_lo vds_hi id_hi
   unset wr_vecnames
+end
+
+* gds against Vds
+set steps = ( 0.05 0.1 0.15 0.2 0.25 0.3 0.4 0.5 0.7 1.0 1.5 2.0 )
+echo "table gds_vds" >> gds.txt
+set wr_vecnames
+foreach vds $steps
+  let drain = $vds - 0.01
+  set drain_low = "$&drain"
+  let drain = $vds + 0.01
+  set drain_high = "$&drain"
+  alter vxd dc = $drain_low
+  dc vxg 0 3.3 0.002
+  set low = $curplot
+  alter vxd dc = $drain_high
+  dc vxg 0 3.3 0.002
+
+  foreach k 1 2 3 4 5 6
+    let vgs = v(xg)
+    let l_um = vgs * 0 + $lengths[$k]
+    let vds = vgs * 0 + $vds
+    let vds_lo = vgs * 0 + $drain_low
+    let id_lo = abs({$low}.i(vm$k))
+    let vds_hi = vgs * 0 + $drain_high
+    let id_hi = abs(i(vm$k))
+    wrdata gds.txt l_um vds vgs vds_lo id_lo vds_hi id_hi
+    unset wr_vecnames
+  end
 end
 .endc
 .end

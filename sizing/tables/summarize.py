@@ -21,6 +21,7 @@ GM_ID_CURRENTS = (1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6, 3e-6, 10e-6, 3
 FOLLOWER_CURRENTS = (10e-9, 30e-9, 100e-9, 300e-9, 1e-6, 3e-6)
 GDS_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0)
 GDS_CURRENT = 1e-6
+GDS_VDS_STEPS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0)
 CROSS_CHECK = 0.05
 MISMATCH_SECTION = "mos_tt_mismatch"
 META_KEYS = ("corner", "temp", "lib", "device")
@@ -216,6 +217,21 @@ def sorted_by(vgs, *series):
     return [[values[k] for k in order] for values in (vgs, *series)]
 
 
+def gds_over_id(sweep, target, where):
+    """gds/Id by central difference at the gate voltage where the mean current is `target`."""
+    sweep_vgs, low_v, low_i, high_v, high_i = sorted_by(*sweep)
+    if any(high <= low for low, high in zip(low_v, high_v)):
+        raise TableError(f"{where}: vds_hi is not above vds_lo")
+    middle = [(a + b) / 2 for a, b in zip(low_i, high_i)]
+    ratios = [(b - a) / ((vb - va) * m) if m > 0 else 0.0
+              for a, b, va, vb, m in zip(low_i, high_i, low_v, high_v, middle)]
+    k, fraction = crossing(sweep_vgs, middle, target, where)
+    ratio = ratios[k] + fraction * (ratios[k + 1] - ratios[k])
+    if not (ratio > 0 and math.isfinite(ratio)):
+        raise TableError(f"{where}: gds/Id = {ratio:.4g} is not positive and finite")
+    return ratio
+
+
 # Devices
 
 def mos_summary(raw, temp_c):
@@ -256,14 +272,41 @@ def mos_summary(raw, temp_c):
     sweeps = groups(lengths, gds_vgs, vds_lo, id_lo, vds_hi, id_hi)
     gds_id = []
     for length_um in GDS_LENGTHS:
-        sweep = sorted_by(*group(sweeps, length_um, path, "gds sweep at l_um"))
-        sweep_vgs, low_v, low_i, high_v, high_i = sweep
-        middle = [(a + b) / 2 for a, b in zip(low_i, high_i)]
-        ratios = [(b - a) / ((vb - va) * m) if m > 0 else 0.0
-                  for a, b, va, vb, m in zip(low_i, high_i, low_v, high_v, middle)]
+        sweep = group(sweeps, length_um, path, "gds sweep at l_um")
         target = GDS_CURRENT * gds_width / (length_um * 1e-6)
-        k, fraction = crossing(sweep_vgs, middle, target, f"{path}: gds at l_um {length_um:g}")
-        gds_id.append((length_um, ratios[k] + fraction * (ratios[k + 1] - ratios[k])))
+        where = f"{path}: gds at l_um {length_um:g}"
+        gds_id.append((length_um, gds_over_id(sweep, target, where)))
+
+    # Gate voltage at the same current per square against length, at Vds 1.01 V, as a
+    # shift from the gate voltage at the length of the idvg tables
+    gate_l = []
+    for length_um in GDS_LENGTHS:
+        sweep_vgs, _, _, _, high_i = sorted_by(*group(sweeps, length_um, path, "gds sweep at l_um"))
+        target = GDS_CURRENT * gds_width / (length_um * 1e-6)
+        k, fraction = crossing(sweep_vgs, high_i, target, f"{path}: gate voltage at l_um {length_um:g}")
+        gate_l.append((length_um, sweep_vgs[k] + fraction * (sweep_vgs[k + 1] - sweep_vgs[k])))
+    table_l_um = length * 1e6
+    below = [entry for entry in gate_l if entry[0] <= table_l_um + 1e-9]
+    above = [entry for entry in gate_l if entry[0] >= table_l_um - 1e-9]
+    if not below or not above:
+        raise TableError(f"{path}: the gds lengths do not span the idvg length {table_l_um:g} um")
+    (l0, g0), (l1, g1) = below[-1], above[0]
+    gate_at_table = g0 if l1 == l0 else g0 + (g1 - g0) * (table_l_um - l0) / (l1 - l0)
+    vt_shift_l = [(length_um, gate - gate_at_table) for length_um, gate in gate_l]
+
+    # gds/Id against Vds. The gate voltage is found again at every Vds, so every row
+    # is at the same current per square as gds_id.
+    lengths, drains, gds_vgs, vds_lo, id_lo, vds_hi, id_hi = columns(
+        raw, "gds_vds", ("l_um", "vds", "vgs", "vds_lo", "id_lo", "vds_hi", "id_hi"))
+    sweeps = groups(lengths, drains, gds_vgs, vds_lo, id_lo, vds_hi, id_hi)
+    gds_vds = []
+    for length_um in GDS_LENGTHS:
+        by_drain = groups(*group(sweeps, length_um, path, "gds_vds sweep at l_um"))
+        target = GDS_CURRENT * gds_width / (length_um * 1e-6)
+        for drain in GDS_VDS_STEPS:
+            where = f"{path}: gds_vds at l_um {length_um:g} and vds {drain:g}"
+            sweep = group(by_drain, drain, path, f"gds_vds sweep at l_um {length_um:g} and vds")
+            gds_vds.append((length_um, drain, gds_over_id(sweep, target, where)))
 
     # capacitances
     area_um2 = value(raw, "caps", "w") * value(raw, "caps", "l") * 1e12
@@ -294,7 +337,9 @@ def mos_summary(raw, temp_c):
         follower.append((currents[k] / follower_ratio, follower_vgs[k], gains[k]))
 
     summary = {"kprime": kprime, "vt0": vt0, "vt_vsb": vt_vsb, "gm_id": gm_id,
-               "vov_square": vov_square, "gds_id": gds_id, **caps, "follower": follower}
+               "vov_square": vov_square, "gds_id": gds_id, "gds_vds": gds_vds,
+               "vt_shift_l": vt_shift_l, **caps,
+               "follower": follower}
     for key in ("kprime", "vt0", *caps):
         if summary[key] <= 0:
             raise TableError(f"{path}: {key} = {summary[key]:.4g} is not positive")

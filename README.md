@@ -84,7 +84,7 @@ The gate totals spread by 0.23 fF (1.4%) and the drain totals by 0.40 fF (1.2%),
 
 The DDA is sized by `sizing/dda_sizing.tcl` from device tables of the kit, and `doc/sizing_study.md` is the study behind the choices. `make device-tables` runs the short ngspice decks in `sizing/tables/` at the seven corners and writes `sizing/device_summary.tcl`. `make sizing` then writes `sizing/dda_sizes.tcl`, which the DDA's schematic and layout will read, and `sizing/dda_figures.txt`, the figures that its small-signal model predicts at every corner. All three files are generated and committed, and `make test` checks that the two sizing files are what the script writes now.
 
-`make check-sizing` writes the transistor netlist of those sizes (`sizing/check/netlist.tcl`, kit devices only), runs the follower's loop gain at every corner and a DC sweep of one transconductor at tt and ss_hot, and compares them with the model. The UGF must agree within 20% and the phase margin within 5 degrees at tt and at the model's worst corner, and gm within 15% at tt and ss_hot. The phase margin does not agree yet (see the study), so `make test` runs it as `check-sizing-listed`, which passes only when every failure is listed in `tests/misses.txt`.
+`make check-sizing` writes the transistor netlist of those sizes (`sizing/check/netlist.tcl`, kit devices only), runs the follower's loop gain at every corner, a DC sweep of one transconductor at tt and ss_hot and a 200-sample Monte Carlo of the offset at tt on the kit's mismatch models, and compares them with the model. The UGF must agree within 20%, the phase margin within 5 degrees and the gain margin within 3 dB at every corner, gm within 15% at tt and ss_hot, the offset sigma within 20% and the offset mean within 0.5 mV of the model's systematic offset. `make test` runs it as `check-sizing-listed`, which passes only when every failure is listed in `tests/misses.txt`. One is listed: the model reads the phase margin at ss_cold 5.7 degrees too high, where the loop gain hovers near 0 dB (see the study).
 
 ## Tests
 
@@ -94,7 +94,7 @@ The DDA is sized by `sizing/dda_sizing.tcl` from device tables of the kit, and `
 
 `tests/test_parasitics.py` runs the parasitic report on cases of our own: totals just inside and just past 2% and 0.1 fF, gate coupling of 0.99 fF and 1.01 fF, metal differing by 0.0009 um2 and 0.0011 um2, each with the larger value on either device, series units, and missing or garbled inputs, which must fail. It also extracts an isolated Metal3 track 30 um by 0.42 um and compares its capacitance with the 2.059 fF worked out in the test from the kit's area and fringe values, within 10%.
 
-`tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um and 10.005 um, missing, garbled and unparsable device tables, the pick of the worst corner with unequal values in both orders, an unknown choice, the interpolation and the model's gm against its own table. `tests/test_device_summary.py` tests the table summary with a square-law fit against points made from known K' and Vt, and refuses missing, empty and garbled tables. `tests/test_sizing_check.tcl` tests the netlist writer and the comparison just inside and just past each tolerance, and `tests/test_listed_misses.tcl` the listed misses.
+`tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um and 10.005 um, missing, garbled and unparsable device tables (two of them without gds against Vds or the shift of Vt against L), the pick of the worst corner, of Rz (gain margin first, then the margin on UGF and phase margin) and of the least saturation margin, each with unequal values in both orders, an unknown choice, the interpolation, the saturation voltage against hand values, the sense of the drain-voltage shift in the output conductance, gmb against dVt/dVsb worked out from the table, the Vgs of a short device against the table's shift of Vt, and the model's gm against its own table. `tests/test_device_summary.py` tests the table summary with a square-law fit against points made from known K' and Vt with gds/Id against Vds from a known output slope and with the shift of Vt against L from a case drawn 50 mV lower at one length, and refuses missing, empty and garbled tables and a gds/Id that is not positive. `tests/test_sizing_check.tcl` tests the netlist writer and the comparison just inside and just past each tolerance (the offset sigma on both sides), and tables without the gain margin, the offset line or its mean, which must fail, and `tests/test_listed_misses.tcl` the listed misses.
 
 `make render` writes a PNG of every layout to `build/png/` with the kit's layer colours (`check/render.py`).
 
