@@ -358,7 +358,6 @@ proc sizing::operating_point {sizes choices corner} {
     set follower_square [expr {$current(follower_source) / (double($fw) / $fl)}]
     set vb [interpolate [table $corner $quad_device follower] $follower_square 1 1]
     set gain [interpolate [table $corner $quad_device follower] $follower_square 2 1]
-    set follower [mos $corner $quad_device $fw $fl $current(follower_source)]
 
     # quad: bisection on the overdrive of a and b
     set qw [dict get $sizes quad w]
@@ -377,8 +376,6 @@ proc sizing::operating_point {sizes choices corner} {
     set ic [expr {max($ic, 1e-12)}]
     set body [expr {$quad_device eq "pmos" ? 0 : 1.0}]
     set a [mos $corner $quad_device $qw $ql $ia $body]
-    set c [mos $corner $quad_device $qw $ql $ic $body]
-    set gm1 [expr {[dict get $a gm] - [dict get $c gm] * $gain}]
 
     # node voltages: mirror-side nodes from the mirror's rail, quad-side nodes from the quad's rail
     variable supply
