@@ -9,22 +9,25 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := /usr/bin/python3
 VENV := build/venv
 
-# Demo cells of the matched library, each signed off on its own
-QUADS := quad_nmos quad_pmos quad_nmos_nf2 quad_nmos_ns2 pair_pmos
-CELLS := $(QUADS) ring_psub ring_nwell
+# Demo cells of the matched library, from the list that signoff reads too
+CELLS := $(shell tclsh check/config.tcl cells)
+QUADS := $(shell tclsh check/config.tcl matched)
+ifeq ($(CELLS),)
+$(error no library cells read from signoff/library.toml)
+endif
 LIBRARY := $(wildcard matched/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 EXTRACTED := $(QUADS:%=build/extract/%_flat.ext)
 
-.PHONY: all test layouts netlists signoff check-centroids check-options check-parasitics \
-	render review clean
+.PHONY: all test layouts netlists signoff check-config check-centroids check-options \
+	check-parasitics render review clean
 .DELETE_ON_ERROR:
 
 all: $(VENV)/done layouts netlists signoff
 
-test: all check-centroids check-options check-parasitics check-device-summary \
+test: all check-config check-centroids check-options check-parasitics check-device-summary \
 	check-sizing-script check-sizing-current check-sizing-tests check-sizing-listed
 
 layouts: $(GDS)
@@ -64,6 +67,10 @@ signoff: layouts netlists
 		status=$${PIPESTATUS[0]}; \
 		tail -n 1 build/log/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; \
 		exit 1
+
+# Readers of the corners and the cell list, in Tcl against Python
+check-config:
+	$(PYTHON) tests/test_config.py
 
 # Centroids of the demo quads, read back from their layouts
 check-centroids: $(EXTRACTED)

@@ -4,9 +4,14 @@ Design review
 The design review of the plan ('Design review of the plan', findings 1 to 11
 and its closing note on Table 4) worked the first DDA sizing through the
 IHP SG13G2 models before any design work was done. We keep one row here for
-each finding, with the failing case, the fix we adopted or the reason for
-none, and the test or run that holds it, naming the part of the work in which
-that test lands.
+each finding, with the failing case, the fix we adopted, and what covers the
+finding in the repository today. Where nothing covers it yet, the row says
+'not built yet' and names the part of the design that will hold it.
+
+The loop figures of ``make check-sizing`` come from one series voltage
+injection between ``out`` and ``vnp``. The rules below ask for a Tian probe or
+double injection, so those figures cover a row only as a check of the sizing
+model, not as a measured margin.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +33,10 @@ that test lands.
      - The sizing study models the doublet and places it either above 3 UGF
        with a small mirror or below UGF/5 with the mirror sized for gm/2. It
        also compares a PMOS mirror with an NMOS quad.
-     - Loop model of ``sizing/dda_sizing.tcl`` (DDA sizing study). Loop
-       bench and ugf row at seven corners (DDA schematic and benches).
+     - Loop model of ``sizing/dda_sizing.tcl``, whose UGF and phase margin
+       ``make check-sizing`` compares with the transistor netlist at every
+       corner (20% and 5 degrees). The loop bench and the ugf row are not
+       built yet (DDA schematic and benches).
    * - 2
      - gm falls 34% to 41% at 125 C, not 20%.
      - high
@@ -40,9 +47,9 @@ that test lands.
      - Sizes are set at the worst corner from simulated device tables. A
        constant-gm bias on rppd is tried, which brings the spread to about
        1.5 times.
-     - gm table of the sizing script against a DC sweep of one
-       transconductor at tt and ss_hot, within 15% (DDA sizing study). Loop
-       bench and ugf row (DDA schematic and benches).
+     - The model's gm against a DC sweep of one transconductor at tt and
+       ss_hot, within 15% (``make check-sizing``). The loop bench and the ugf
+       row are not built yet.
    * - 3
      - The first sizing has a systematic offset of 3.4 mV to 3.6 mV.
      - high
@@ -52,8 +59,11 @@ that test lands.
        is 3.4 mV of one sign, and offset_mean fails with no mismatch at all.
      - A cascoded or wide-swing mirror holds both mirror drains at the same
        voltage. The sizing script prints the mirror drain difference.
-     - Drain difference printed by the sizing script (DDA sizing study).
-       offset_mean row over 40 samples (DDA schematic and benches).
+     - The sizing script does not print the mirror drain difference. It
+       prints the systematic offset of its model at every corner
+       (``vos_sys_mv`` in ``sizing/dda_figures.txt``), and
+       ``make check-sizing`` holds the transistor Monte Carlo mean at tt to
+       it within 0.5 mV. The offset_mean row is not built yet.
    * - 4
      - The supply budget does not close.
      - high
@@ -65,9 +75,10 @@ that test lands.
      - The sizing study tries constant-gm bias, indirect compensation and
        the mirror choices. Every rejected choice is written up with its
        figures as a recorded attempt.
-     - Sizing study report (DDA sizing study). supply_current, ugf and
-       phase_margin rows at seven corners on extracted netlists (DDA
-       schematic and benches, DDA layout).
+     - ``doc/sizing_study.md`` with its table of choices, each a recorded
+       attempt. The supply current of the transistor run is printed by
+       ``make check-sizing`` but not compared with anything. The
+       supply_current, ugf and phase_margin rows are not built yet.
    * - 5
      - Halving the width of device a or b is not caught.
      - high
@@ -76,8 +87,10 @@ that test lands.
        the 2 mV limit.
      - The fault patch halves a high-current input device instead (c with a
        PMOS quad, a with an NMOS quad), which gives about 230 mV of offset.
-     - Fault halved_input_width, which must fail spec:offset_mean (DDA
-       schematic and benches).
+     - Not built yet (fault halved_input_width, with the DDA schematic and
+       its offset bench). Which devices carry the current depends on the
+       shifters' polarity, so the device that the patch halves follows the
+       transconductor that the study chooses.
    * - 6
      - The offset budget is 2.7 mV, not 1.5 mV.
      - high
@@ -87,8 +100,10 @@ that test lands.
        ``sqrt(2 x 1.56^2 + 1.51^2) = 2.68 mV``.
      - The design target is 1.6 mV, taken from a Monte Carlo of each term in
        the sizing flow with both transconductors counted.
-     - 200-sample Monte Carlo of the sizing script (DDA sizing study).
-       offset_sigma row over 40 samples (DDA schematic and benches).
+     - 200-sample Monte Carlo of the sizing model, which
+       ``make check-sizing`` compares with a 200-sample transistor Monte
+       Carlo at tt on the kit's mismatch models (20%). The offset_sigma row
+       is not built yet.
    * - 7
      - The planned pole positions leave 40 to 54 degrees.
      - high
@@ -98,16 +113,18 @@ that test lands.
        ff_cold and ff_hot.
      - Every non-dominant pole is placed for ff_cold, with the follower at
        6 UGF or more. Rz is chosen by a sweep over all seven corners.
-     - Loop bench and phase_margin row at seven corners (DDA schematic and
-       benches).
+     - The Rz sweep over the seven corners in ``sizing/dda_sizing.tcl``, and
+       the phase margin compared at every corner by ``make check-sizing``
+       (one listed miss at ss_cold, in ``tests/misses.txt``). The loop bench
+       and the phase_margin row are not built yet.
    * - 8
      - A true sigma near 2 mV can pass by chance.
      - medium
      - Forty samples estimate sigma to about 11%. A true 2.0 mV reads over
        2 mV in about half the seeds and a true 1.84 mV in 20% of them.
      - We design for 1.6 mV or less, so the 40-sample estimate has room.
-     - offset_sigma row (DDA schematic and benches), plus a run on a new
-       seed that is reported as a score and not as a gate.
+     - The sizing script designs for 1.6 mV (``sigma_goal``). The
+       offset_sigma row and the new-seed score are not built yet.
    * - 9
      - A met row can be put back on the pending list.
      - medium
@@ -115,8 +132,8 @@ that test lands.
        a row that was dropped can come back and hide a miss.
      - The locked list is narrowed to the items still open each time it is
        renewed, so a dropped row is no longer on it.
-     - The lock check of signoff, at this landing and at every landing
-       after it.
+     - signoff's lock check (``signoff lock``, and ``signoff run`` wherever
+       the locked files lie beside the project).
    * - 10
      - Mirror lengths chosen for offset leave the model's range.
      - low
@@ -124,8 +141,10 @@ that test lands.
        16.6 um, while sg13_hv_nmos is modelled only up to 10 um.
      - The sizing script refuses any L over 10 um, and long devices are
        drawn as series stacks.
-     - Test of the sizing script in which an L of 10.005 um is refused (DDA
-       sizing study). LVS of the stacked devices (DDA layout).
+     - ``tests/test_dda_sizing.tcl``, in which a quad L of 10.005 um is
+       refused by the sizing script, and ``tests/test_sizing_check.tcl``, in
+       which the netlist writer refuses it. Series units pass signoff's LVS
+       in the demo cell ``quad_nmos_ns2``.
    * - 11
      - The CI budget left out the installs.
      - low
@@ -133,8 +152,7 @@ that test lands.
        machine.
      - 5 min is budgeted for the installs, which brings the plan to 53 min
        against the 60 min limit.
-     - Time of the whole ``.ci/run``, measured in the closing note of the
-       first landing.
+     - ``.ci/run`` prints its own running time on its last line.
    * - 12
      - The ladder of Table 4 does not come from 1.0 dB of ripple.
      - not graded
@@ -147,8 +165,8 @@ that test lands.
      - The code searches for the ripple that reproduces Table 4 and reports
        it with the largest element error. The leapfrog filter realises that
        ladder.
-     - Ripple search against Table 4 and ``make check-filter`` (filter
-       design code).
+     - Not built yet (filter design code, with its ripple search against
+       Table 4 and ``make check-filter``).
 
 Row 12 was found after the eleven findings, when the figures of the review
 were compared with an independent synthesis of the modified elliptic ladder.
@@ -156,7 +174,9 @@ were compared with an independent synthesis of the modified elliptic ladder.
 Found sound
 -----------
 
-The review found these parts of the plan sound, and we keep them as planned:
+The review found these parts of the plan sound. They are the reviewers'
+findings, and we keep them as planned. None of them is a run of ours unless
+the line says so.
 
 - The relation ``gm = beta * Vb`` for the stated wiring of the cross-coupled
   pairs.
@@ -171,28 +191,29 @@ The review found these parts of the plan sound, and we keep them as planned:
 - The halved_compensation fault, which brings the phase margin down to 28 to
   44 degrees.
 - The swapped_fingers fault.
-- The dropped_omega fault. It is caught by the 0 dB and R1 = R2 asserts. The
-  ladder-to-numpy comparison alone would miss it, because both sides call the
-  patched function.
+- The dropped_omega fault, which the reviewers expect the 0 dB and R1 = R2
+  asserts to catch. The ladder-to-numpy comparison alone would miss it,
+  because both sides call the patched function. The filter code is not
+  written yet, so nothing catches this fault today.
 
 Second review
 -------------
 
 A second reading of the plan raised four cases. Each was run on the
 smallest circuit that can show it, because neither the DDA nor the filter
-is built yet. The decks, the figures and the partial circuits behind them
-are in ``sizing/review/`` (``make review``, about six minutes). Every case
-below belongs to a part that is not built, so its rule is carried by that
-part's row in ``signoff/pending`` until the part lands with it.
+existed. The decks, the figures and the partial circuits behind them are in
+``sizing/review/`` (``make review``, about six minutes). The rule that each
+case gives is a row of the rules table below, where it stays after the part
+is built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 16 30 28 22
+   :widths: 4 18 36 20 22
 
    * - Case
      - Finding
      - What the run showed
-     - Rule for the part
+     - Rules
      - Covered by
    * - 1
      - With a PMOS quad and NMOS level shifters, the unity-gain follower
@@ -203,11 +224,8 @@ part's row in ``signoff/pending`` until the part lands with it.
        corners for vpp = 1.15 V, and at four or five corners for 1.25 V and
        1.35 V. PMOS shifters settle in all 12 benches at every corner, but
        leave the tail 0.21 V at vcm = 1.65 V, so vcm moves near 1.1 V.
-     - Level shifters of the quad's own polarity. A start-up bench of our
-       own (supply ramp, release from either rail) that must settle at every
-       corner, binding once the DDA exists.
-     - Start-up bench and its row (DDA schematic and benches). Pending row
-       ``dda:spec:offset_mean*`` until then.
+     - R1, R2
+     - R1 by the sizes and the netlist writer. R2 not built yet.
    * - 2
      - The untuned filter cannot meet its rows at the wcs and bcs passive
        corners.
@@ -217,11 +235,8 @@ part's row in ``signoff/pending`` until the part lands with it.
        from 1.26 MHz at the ff corners. Moving the cutoff up only moves the
        miss to the ff corners (17 dB to 19 dB). The ladder holds both rows
        only within about 3% of its nominal RC.
-     - Trimmable R or C units and a code set at each corner go into
-       leapfrog5 in this release, and the filter rows run with that code.
-     - Filter rows with the trim code (leapfrog filter). Pending rows
-       ``stretch:filter_ripple`` and ``stretch:filter_attenuation`` until
-       then.
+     - R6, R7
+     - Not built yet.
    * - 3
      - The filter is tested only by AC analysis, so an oscillating filter
        can pass.
@@ -231,12 +246,9 @@ part's row in ``signoff/pending`` until the part lands with it.
        AC analysis still prints a finite response. Damping near 0.8 R brings
        the slower branch to 56 degrees but the faster one only to 39 degrees,
        and it costs the ladder 6.4 dB of attenuation.
-     - Damping designed into the synthesis (or a faster DDA), the loop
-       margin of each DDA checked in its filter connection, and a filter
-       transient from power-up and after a step that must settle at every
-       corner.
-     - Filter transient and margin benches (leapfrog filter). Pending row
-       ``filter:leapfrog_dda`` until then.
+     - R8, R9
+     - Not built yet. The damping that the case asked for was dropped when
+       the plan moved to integrator-only mapping (L5 below).
    * - 4
      - The crossings run only the shortest bench, so the phase margin at
        slow MOS with fast passives is never measured.
@@ -244,8 +256,186 @@ part's row in ``signoff/pending`` until the part lands with it.
        47 to 53 degrees from 58 degrees at ss_hot, but the locked ff corners
        already carry the bcs passives, so the loss beyond them comes only
        from what a constant-gm bias does not track.
-     - ``make crossings`` runs the loop bench as well as the DC benches,
-       for both opposite passive pairings, hot and cold, and at 3.0 V, on
-       the specification's limits.
-     - ``make crossings`` (crossings and datasheet). Pending row
-       ``corners:crossings`` until then.
+     - R10
+     - Not built yet.
+
+Review of the leapfrog mapping
+------------------------------
+
+When the plan moved the filter to integrator-only mapping, that part was
+reviewed again ('Review of the leapfrog mapping', findings L1 to L5) with
+numpy models of both mappings and an ngspice macromodel of the DDA. Nothing of
+the filter is built, so no row is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 40 10 20
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Rules
+     - Covered by
+   * - L1
+     - Integrator excess phase breaks the 1 dB ripple (1.61 dB with a
+       20 MHz, 55 degree DDA).
+     - An rppd lead resistor in series with each integrating capacitor
+       (about 6.4 ns), and a DDA whose UGF stays within about 20 MHz to
+       30 MHz over the corners.
+     - R11
+     - Not built yet. The chosen sizing's model spans 23.8 MHz to 45.7 MHz
+       (``sizing/dda_figures.txt``), wider than that window.
+   * - L2
+     - DDA outputs set the signal level, because every output drives a DDA
+       input.
+     - Bench amplitudes of 0.2 V peak for sines and 0.3 V for steps.
+     - R12
+     - Not built yet.
+   * - L3
+     - A DDA can start the wrong way at power-up with NMOS shifters on a
+       PMOS quad.
+     - Shifters of the quad's own polarity, and a power-up transient of the
+       filter at every corner and on Monte Carlo samples.
+     - R1, R9
+     - R1 by the sizes and the netlist writer. R9 not built yet.
+   * - L4
+     - The trim window is narrow and must include the coupling capacitors.
+     - Trim every capacitor in steps of 2% or less with switches on the vss
+       side, keep the smallest coupling capacitor at 0.2 pF or more, and set
+       each corner's code from its RC product.
+     - R6, R7
+     - Not built yet.
+   * - L5
+     - Damped differentiators cannot keep the ladder's response.
+     - Integrator-only mapping, with the reference's mapping simulated once
+       beside it as the comparison.
+     - R8
+     - Not built yet.
+
+Review of the linear transconductor
+-----------------------------------
+
+The first sizing study met its figures with quad devices c and d nearly off,
+so its transconductor was a plain differential pair. The plan now requires
+all four devices to conduct, and one reviewer priced that with one
+transconductor on the kit's models ('Review of the linear transconductor',
+findings T1 to T3). The sizing in ``sizing/dda_sizes.tcl`` still has c and d
+below threshold at balance (``doc/sizing_study.md``), so none of these
+findings is answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 40 10 20
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Rules
+     - Covered by
+   * - T1
+     - Both followers sit in the signal path, so gm lags 20 degrees and falls
+       to 0.72 of DC at 42 MHz at ff_cold.
+     - Study real followers in the loop, with about 1 pF from each input to
+       its follower's output.
+     - R3, R4
+     - Not built yet.
+   * - T2
+     - Offset does not close at 1.6 mV with all four devices conducting (1.9
+       mV to 2.2 mV).
+     - Carry the conduction weights into the offset model and size the quad,
+       followers and sources for offset first, or record the row as out of
+       reach.
+     - R3
+     - Not built yet.
+   * - T3
+     - Headroom fails at 3.0 V, where the tail falls from 104 uA to 58 uA at
+       ss_cold.
+     - vcm near 0.7 V, first-stage drains at or below 1.2 V at ff_hot, and an
+       input range of vcm +- 0.45 V.
+     - R5
+     - Not built yet.
+
+Rules
+-----
+
+These rules come out of the reviews above and bind the parts named in them.
+They stay here when a part is built and its pending row is dropped, so a
+later change can be checked against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 15 35
+
+   * - Rule
+     - What must hold
+     - From
+     - Covered by
+   * - R1
+     - The level shifters of a quad have the quad's own polarity.
+     - Case 1, L3
+     - The chosen sizes (PMOS shifters on a PMOS quad, ``topology`` in
+       ``sizing/dda_sizes.tcl``). ``sizing/check/netlist.tcl`` refuses any
+       other topology. The DDA schematic is not built yet.
+   * - R2
+     - A start-up bench of our own (supply ramp, and release of the output
+       from either rail in the unity-gain connection) settles at every
+       corner.
+     - Case 1
+     - Not built yet (a binding row of our own with the DDA schematic).
+   * - R3
+     - Every quad device keeps at least 10% of its balance current over
+       +-0.2 V of differential input at every corner, so gm = beta * Vb
+       holds.
+     - T1, T2
+     - Not built yet, and not met by the present sizing, in which c and d
+       sit below threshold at balance.
+   * - R4
+     - A loop gain is measured by a Tian probe or double injection, never by
+       one series injection alone.
+     - Transconductor review
+     - Not met yet. ``sizing/check/loop.cir`` uses one series voltage
+       injection. The loop bench is not built yet.
+   * - R5
+     - The input common-mode range (gm within 10%) covers vcm +- 0.45 V at
+       ss_cold and ff_hot, and holds at 3.0 V.
+     - T3, Headroom
+     - Not built yet.
+   * - R6
+     - Every capacitor of leapfrog5, the coupling capacitors included, is
+       trimmable in steps of 2% or less over the RC span of 0.803 to 1.234,
+       with the switches on the vss side. Each corner's code comes from its
+       RC product, never from a search of the filter response.
+     - Case 2, L4
+     - Not built yet.
+   * - R7
+     - The impedance level keeps the smallest coupling capacitor at 0.2 pF
+       or more.
+     - L4
+     - Not built yet.
+   * - R8
+     - leapfrog5 uses integrator-only mapping. The reference's
+       differentiator mapping is simulated once beside it as the comparison
+       and is not signed off.
+     - Case 3, L5
+     - Not built yet.
+   * - R9
+     - The loop margin of each DDA is checked in its filter connection, and
+       the filter has a transient from power-up and after a step that
+       settles at every corner and on Monte Carlo samples.
+     - Case 3, L3
+     - Not built yet.
+   * - R10
+     - ``make crossings`` runs the loop bench as well as the DC benches, for
+       both opposite passive pairings, hot and cold, and at 3.0 V.
+     - Case 4
+     - Not built yet.
+   * - R11
+     - Each integrating capacitor has a fixed rppd lead resistor (about
+       6.4 ns), and the DDA's UGF stays within about 20 MHz to 30 MHz over
+       the corners.
+     - L1
+     - Not built yet.
+   * - R12
+     - Filter sine benches use 0.2 V peak and step benches 0.3 V.
+     - L2
+     - Not built yet.

@@ -2,10 +2,11 @@
 # Sizing of the DDA from the kit's device tables, with its small-signal model at every corner
 
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] check config.tcl]
 
 namespace eval sizing {
     variable here [file dirname [file normalize [info script]]]
-    variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
+    variable corners [config::corner_names]
     variable max_length 10.0
     variable load_pf 10.0
     variable ugf_goal 22.0
@@ -18,7 +19,7 @@ namespace eval sizing {
     variable pi [expr {acos(-1)}]
     variable supply 3.3
     variable gds_density 1e-6
-    variable corner_temperature {tt 27 tt_cold -40 tt_hot 125 ss_cold -40 ss_hot 125 ff_cold -40 ff_hot 125}
+    variable corner_temperature [concat {*}[lmap corner [config::corners] {list [dict get $corner name] [dict get $corner temp]}]]
 
     # design choices; the defaults are the chosen design
     variable defaults {
@@ -1018,7 +1019,6 @@ proc sizing::figure_table {rows} {
             [dict get $figures pm_deg] [dict get $figures gain_margin_db] [dict get $figures cmrr_db] [dict get $figures idd_ua] \
             [dict get $figures vos_sys_mv]]
     }
-    lappend lines "worst    [worst_corner $rows]"
     join $lines \n
 }
 
@@ -1138,6 +1138,7 @@ proc sizing::main {arguments} {
     write_sizes [file join $out dda_sizes.tcl] $sizes
     write_figures [file join $out dda_figures.txt] $rows $offset
     puts [figure_table $rows]
+    puts "worst corner [worst_corner $rows]"
     puts [saturation_line $rows]
     puts [format "offset sigma %.2f mV (one transconductor %.2f mV, load %.2f mV)" \
         [dict get $offset total] [dict get $offset transconductor] [dict get $offset load]]

@@ -65,9 +65,15 @@ foreach {name why} {
     report [expr {$status != 0}] "$name fails ($why)"
 }
 
-# Every quad, extracted flat by Magic (make's build/extract)
-set shared {quad_pmos {gA gB gC gD} quad_nmos_nf2 {gA gB gC gD} quad_nmos_ns2 {gA gB gC gD} pair_pmos {gA gB}}
-foreach cell [list quad_nmos {*}[dict keys $shared]] {
+# Every cell of matched devices in the library list, extracted flat by Magic
+# (make's build/extract)
+source check/config.tcl
+if {[catch {config::matched} cells]} {
+    report 0 "library list: $cells"
+    set cells {}
+}
+report [expr {"quad_nmos" in $cells}] "quad_nmos is in the library list"
+foreach cell $cells {
     lassign [centroids build/extract/${cell}_flat.ext] status output
     if {$status != 0} {
         report 0 "$cell: centroid script: $output"
@@ -109,9 +115,17 @@ if {[info exists tables(quad_nmos)]} {
     report [expr {$units == 2}] "quad_nmos: two units of A"
 }
 
-# Every device of the other cells shares one centroid
-dict for {cell gates} $shared {
-    if {![info exists tables($cell)]} continue
+# In the other cells every device (gate net gX) has as many units as the
+# others, and all share one centroid
+foreach cell $cells {
+    if {$cell eq "quad_nmos" || ![info exists tables($cell)]} continue
+    set gates [lsort [dict keys [dict filter $tables($cell) key {g[A-Z]}]]]
+    if {[llength $gates] < 2} {
+        report 0 "$cell: [llength $gates] devices on gate nets gX, so nothing to compare"
+        continue
+    }
+    set counts [lsort -unique [lmap gate $gates {lindex [dict get $tables($cell) $gate] 0}]]
+    report [expr {[llength $counts] == 1}] "$cell: every device has [join $counts { or }] units"
     lassign [dict get $tables($cell) [lindex $gates 0]] units x y
     set worst [deviation $tables($cell) $gates $x $y]
     report [expr {$worst < $tolerance}] \

@@ -52,12 +52,7 @@ foreach l {0 -1 abc} {
     refuses length_${l}_refused {positive number} [list sizing::check_length quad $l]
 }
 
-if {[catch {sizing::size {quad_l 10.005 quad_area 3000}} result]} {
-    report quad_l_10.005_large_area_refused_by_error [regexp {\m10(\.0*)? um\M} $result] $result
-} else {
-    set l [dict get [lindex $result 0] quad l]
-    report quad_l_10.005_large_area_returned_l_$l [expr {$l <= 10.0}] "quad L of $l um is above 10 um"
-}
+refuses quad_l_10.005_refused {^quad: L of 10\.005 um .*\m10(\.0*)? um\M} {sizing::size {quad_l 10.005}}
 refuses mirror_area_100000_refused {^mirror: .*\m10(\.0*)? um\M} {sizing::size {mirror_area 100000}}
 
 # missing and broken tables

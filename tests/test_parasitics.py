@@ -214,7 +214,6 @@ class Extraction(unittest.TestCase):
                                              "parasitics_track")
         total = parasitics.net_totals(capacitors)["track"]
         expected = (30 * 0.42 * 11.994 + 2 * (30 + 0.42) * 31.352) / 1000
-        self.assertAlmostEqual(expected, 2.0586, places=4)
         self.assertLess(abs(total - expected), 0.1 * expected, f"{total} fF")
 
     def test_cell_missing_from_gds(self):

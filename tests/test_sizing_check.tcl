@@ -76,95 +76,183 @@ foreach {name why from to} {
         "refused, $why: $output"
 }
 
-# Comparison
+# Comparison, on the model case and on variants of it made here, each with
+# one change
+set channel [open tests/cases/sizing_figures_model.txt]
+set model_lines [split [string trimright [read $channel] "\n"] "\n"]
+close $channel
+set header [lsearch -inline -regexp $model_lines {^corner }]
+
+# Writes the model case with FIGURE at CORNER set to VALUE
+proc with_figure {name corner figure value} {
+    global model_lines header
+    set column [lsearch -exact $header $figure]
+    set lines {}
+    set hits 0
+    foreach line $model_lines {
+        if {[lindex $line 0] eq $corner && $column > 0} {
+            set line [join [lreplace $line $column $column $value] "  "]
+            incr hits
+        }
+        lappend lines $line
+    }
+    return [write_case $name $lines $hits]
+}
+
+# Writes the model case with every line that matches PATTERN replaced by
+# REPLACEMENT (an empty one drops the line), or with COLUMN dropped
+proc with_lines {name pattern replacement {column ""}} {
+    global model_lines header
+    set lines {}
+    set hits 0
+    foreach line $model_lines {
+        if {$column ne ""} {
+            set index [lsearch -exact $header $column]
+            if {[lindex $line 0] ne "offset_sigma_mv" && ![string match #* $line]} {
+                set line [join [lreplace $line $index $index] "  "]
+                incr hits
+            }
+        } elseif {[regexp $pattern $line]} {
+            incr hits
+            if {$replacement eq ""} continue
+            set line $replacement
+        }
+        lappend lines $line
+    }
+    return [write_case $name $lines $hits]
+}
+
+proc write_case {name lines hits} {
+    global scratch
+    set path [file join $scratch figures_$name.txt]
+    if {$hits == 0} {
+        report 0 "case $name changes nothing in the model case"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
 proc compare {model transistor} {
-    return [run sizing/check/compare.tcl tests/cases/sizing_figures_$model.txt \
-        tests/cases/sizing_figures_$transistor.txt]
+    return [run sizing/check/compare.tcl $model $transistor]
 }
 
 proc line {output verdict corner figure} {
     return [regexp -line "^$verdict +$corner +$figure " $output]
 }
 
-lassign [compare model model] status output
-report [expr {$status == 0 && [count $output {^pass }] == 13}] "equal tables pass thirteen comparisons"
+set model tests/cases/sizing_figures_model.txt
 
-lassign [compare model ugf_19] status output
-report [expr {$status == 0 && [line $output pass tt ugf_mhz]}] "UGF 19 % off passes"
+# 7 corners of UGF, phase margin and gain margin, gm at 2, sigma and mean
+lassign [compare $model $model] status output
+report [expr {$status == 0 && [count $output {^pass }] == 25 && [count $output {^FAIL}] == 0}] \
+    "equal tables pass 25 comparisons"
 
-lassign [compare model ugf_21] status output
-report [expr {$status != 0 && [line $output FAIL tt ugf_mhz]}] "UGF 21 % off fails"
+# The committed model figures against a transistor table that equals them,
+# its offset mean being the model's systematic offset at tt: every corner must
+# be there
+set channel [open sizing/dda_figures.txt]
+set committed [read $channel]
+close $channel
+if {![regexp -line {^tt +(.*)$} $committed -> tt_figures]} {
+    set tt_figures 0
+}
+set systematic [lindex $tt_figures end]
+set equal [file join $scratch figures_committed.txt]
+set channel [open $equal w]
+puts -nonewline $channel [regsub -line {^offset_sigma_mv ([0-9.]+) .*$} $committed \
+    "offset_sigma_mv \\1 mean $systematic samples 200"]
+close $channel
+lassign [compare sizing/dda_figures.txt $equal] status output
+report [expr {$status == 0 && [count $output {^pass +\S+ +ugf_mhz }] == 7}] \
+    "sizing/dda_figures.txt holds every corner: [lindex [split $output \n] end]"
 
-lassign [compare model pm_4p9] status output
-report [expr {$status == 0 && [line $output pass ss_hot pm_deg]}] "phase margin 4.9 degrees off passes"
-
-lassign [compare model pm_5p1] status output
-report [expr {$status != 0 && [line $output FAIL ss_hot pm_deg]}] "phase margin 5.1 degrees off fails"
-
-lassign [compare model gain_2p9] status output
-report [expr {$status == 0 && [line $output pass ff_cold gain_margin_db]}] "gain margin 2.9 dB off passes"
-
-lassign [compare model gain_3p1] status output
-report [expr {$status != 0 && [line $output FAIL ff_cold gain_margin_db]}] "gain margin 3.1 dB off fails"
-
-lassign [compare model no_gain] status output
-report [expr {$status != 0 && [regexp -line {^FAIL .* has no gain_margin_db at tt} $output]}] \
-    "a transistor table without the gain margin fails"
-
-foreach {case ok why} {
-    sigma_19      1 "offset sigma 19 % high passes"
-    sigma_21      0 "offset sigma 21 % high fails"
-    sigma_low_19  1 "offset sigma 19 % low passes"
-    sigma_low_21  0 "offset sigma 21 % low fails"
+foreach {case corner figure value ok why} {
+    ugf_19   tt       ugf_mhz         23.8  1 "UGF 19 % off passes"
+    ugf_21   tt       ugf_mhz         24.2  0 "UGF 21 % off fails"
+    pm_4p9   ss_hot   pm_deg          54.9  1 "phase margin 4.9 degrees off passes"
+    pm_5p1   ss_hot   pm_deg          55.1  0 "phase margin 5.1 degrees off fails"
+    gain_2p9 ff_cold  gain_margin_db  15.4  1 "gain margin 2.9 dB off passes"
+    gain_3p1 ff_cold  gain_margin_db  15.6  0 "gain margin 3.1 dB off fails"
+    gm_14    ss_hot   gm_us           68.4  1 "gm 14 % off passes"
+    gm_16    ss_hot   gm_us           69.6  0 "gm 16 % off fails"
 } {
-    lassign [compare model $case] status output
+    lassign [compare $model [with_figure $case $corner $figure $value]] status output
     set verdict [expr {$ok ? "pass" : "FAIL"}]
-    report [expr {($status == 0) == $ok && [line $output $verdict tt offset_sigma_mv]}] $why
+    report [expr {($status == 0) == $ok && [line $output $verdict $corner $figure]}] $why
 }
 
-lassign [compare model mean_0p49] status output
-report [expr {$status == 0 && [line $output pass tt offset_mean_mv]}] \
-    "offset mean 0.49 mV from the systematic offset passes"
-
-lassign [compare model mean_0p51] status output
-report [expr {$status != 0 && [line $output FAIL tt offset_mean_mv]}] \
-    "offset mean 0.51 mV from the systematic offset fails"
-
-lassign [compare model no_offset] status output
-report [expr {$status != 0 && [regexp -line {^FAIL .* has no offset_sigma_mv line} $output]}] \
-    "a transistor table without the offset line fails"
-
-lassign [compare no_offset model] status output
-report [expr {$status != 0 && [regexp -line {^FAIL .* has no offset_sigma_mv line} $output]}] \
-    "a model table without the offset line fails"
-
-lassign [compare model no_mean] status output
-report [expr {$status != 0 && [regexp -line {^FAIL .* has no mean in its offset line} $output]}] \
-    "an offset line without the mean fails"
-
-# Every corner of the model table is compared, whichever it names worst; the
-# UGF at ff_cold is 50 % high one way and 33 % low the other
-lassign [compare model worst_ff_cold] status output
+# A figure off at a corner other than tt, the model's value first higher and
+# then lower: the UGF at ff_cold is 50 % high one way and 33 % low the other
+set high [with_figure ugf_ff_cold ff_cold ugf_mhz 45.0]
+lassign [compare $model $high] status output
 report [expr {$status != 0 && [line $output FAIL ff_cold ugf_mhz] && [line $output pass ss_hot ugf_mhz]}] \
     "model ff_cold UGF 30 MHz, transistor 45 MHz: ff_cold fails"
-
-lassign [compare worst_ff_cold model] status output
+lassign [compare $high $model] status output
 report [expr {$status != 0 && [line $output FAIL ff_cold ugf_mhz] && [line $output pass ss_hot ugf_mhz]}] \
     "model ff_cold UGF 45 MHz, transistor 30 MHz: ff_cold fails"
 
-lassign [compare no_worst model] status output
-report [expr {$status != 0 && [regexp -line {^FAIL .* names no worst corner} $output]}] \
-    "a model table that names no worst corner fails"
+# The offset line: the model case has sigma 1.000 mV and the systematic
+# offset 0.1 mV at tt
+foreach {case sigma mean figure ok why} {
+    sigma_19      1.190 0.100 offset_sigma_mv 1 "offset sigma 19 % high passes"
+    sigma_21      1.210 0.100 offset_sigma_mv 0 "offset sigma 21 % high fails"
+    sigma_low_19  0.810 0.100 offset_sigma_mv 1 "offset sigma 19 % low passes"
+    sigma_low_21  0.790 0.100 offset_sigma_mv 0 "offset sigma 21 % low fails"
+    mean_0p49     1.000 0.590 offset_mean_mv  1 "offset mean 0.49 mV from the systematic offset passes"
+    mean_0p51     1.000 0.610 offset_mean_mv  0 "offset mean 0.51 mV from the systematic offset fails"
+} {
+    set path [with_lines $case {^offset_sigma_mv } "offset_sigma_mv $sigma mean $mean samples 200"]
+    lassign [compare $model $path] status output
+    set verdict [expr {$ok ? "pass" : "FAIL"}]
+    report [expr {($status == 0) == $ok && [line $output $verdict tt $figure]}] $why
+}
 
-lassign [compare model no_gm] status output
+# Missing corners, figures and lines
+lassign [compare [with_lines model_no_tt_hot {^tt_hot } ""] $model] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .*model_no_tt_hot.txt has no corner tt_hot$} $output]}] \
+    "a model table without tt_hot fails"
+
+lassign [compare $model [with_lines no_ff_hot {^ff_hot } ""]] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .*no_ff_hot.txt has no corner ff_hot$} $output]
+              && [line $output pass ff_cold ugf_mhz]}] \
+    "a transistor table without ff_hot fails, and the other corners are still compared"
+
+lassign [compare $model [with_lines worst {^offset_sigma_mv } "worst    ff_cold\noffset_sigma_mv 1.000 mean 0.100 samples 200"]] \
+    status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* unknown corner worst} $output]}] \
+    "a line of no corner of the specification, such as worst, fails"
+
+lassign [compare $model [with_lines tt_twice {^tt } "tt       80.0    85.0        20.0     60.0    12.0            90.0     350.0   0.1\ntt       80.0    85.0        20.0     60.0    12.0            90.0     350.0   0.1"]] \
+    status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* repeats corner tt} $output]}] "a corner given twice fails"
+
+lassign [compare $model [with_lines no_gain {} {} gain_margin_db]] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no gain_margin_db at tt} $output]}] \
+    "a transistor table without the gain margin fails"
+
+lassign [compare $model [with_figure no_gm ss_hot gm_us -]] status output
 report [expr {$status != 0 && [regexp -line {^FAIL .*gm_us = - at ss_hot} $output]}] \
     "a figure that is no number fails"
 
-lassign [compare none model] status output
+lassign [compare $model [with_lines no_offset {^offset_sigma_mv } ""]] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no offset_sigma_mv line} $output]}] \
+    "a transistor table without the offset line fails"
+
+lassign [compare [with_lines no_offset {^offset_sigma_mv } ""] $model] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no offset_sigma_mv line} $output]}] \
+    "a model table without the offset line fails"
+
+lassign [compare $model [with_lines no_mean {^offset_sigma_mv } "offset_sigma_mv 1.000 samples 200"]] status output
+report [expr {$status != 0 && [regexp -line {^FAIL .* has no mean in its offset line} $output]}] \
+    "an offset line without the mean fails"
+
+lassign [compare tests/cases/sizing_figures_none.txt $model] status output
 report [expr {$status != 0 && [regexp -line {^FAIL cannot read } $output]}] \
     "a missing figures file fails"
 
-lassign [compare model none] status output
+lassign [compare $model tests/cases/sizing_figures_none.txt] status output
 report [expr {$status != 0 && [regexp -line {^FAIL cannot read } $output]}] \
     "a missing transistor table fails"
 

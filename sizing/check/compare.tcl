@@ -12,7 +12,7 @@ set sigma_limit 0.20
 set mean_limit 0.5
 set gm_limit 0.15
 set gm_corners {tt ss_hot}
-set corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] check config.tcl]
 
 set failures 0
 
@@ -39,8 +39,8 @@ proc finish {} {
     exit 0
 }
 
-# Returns a dict corner -> figure -> value, with the worst corner under the key
-# worst and the offset line, names and values, under the key offset.
+# Returns a dict corner -> figure -> value, with the offset line, names and
+# values, under the key offset
 proc read_table {path} {
     global corners
     if {[catch {open $path} channel]} {
@@ -70,14 +70,6 @@ proc read_table {path} {
             continue
         }
         set corner [lindex $line 0]
-        if {$corner eq "worst"} {
-            if {[llength $line] != 2} {
-                problem "$path:$number names no single worst corner: $line"
-                continue
-            }
-            dict set table worst [lindex $line 1]
-            continue
-        }
         if {$corner eq "offset_sigma_mv"} {
             if {[llength $line] % 2 != 0} {
                 problem "$path:$number is not a list of names and values: $line"
@@ -151,29 +143,38 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv model_path transistor_path
+if {[catch {config::corner_names} corners]} {
+    problem $corners
+    finish
+}
 set model [read_table $model_path]
 set transistor [read_table $transistor_path]
 
-# Loop figures at every corner of the model table, which must name its worst
-if {![dict exists $model worst]} {
-    problem "$model_path names no worst corner"
-}
+# Both tables hold every corner of the specification
+set compared {}
 foreach corner $corners {
-    if {[dict exists $model $corner]} {
-        relative $corner ugf_mhz $ugf_limit
-        absolute $corner pm_deg $pm_limit deg
+    set present 1
+    foreach table [list $model $transistor] path [list $model_path $transistor_path] {
+        if {![dict exists $table $corner]} {
+            problem "$path has no corner $corner"
+            set present 0
+        }
     }
+    if {$present} {lappend compared $corner}
+}
+
+# Loop figures at every corner
+foreach corner $compared {
+    relative $corner ugf_mhz $ugf_limit
+    absolute $corner pm_deg $pm_limit deg
 }
 
 foreach corner $gm_corners {
     relative $corner gm_us $gm_limit
 }
 
-# Gain margin at every corner of the model table
-foreach corner $corners {
-    if {[dict exists $model $corner]} {
-        absolute $corner gain_margin_db $gain_margin_limit dB
-    }
+foreach corner $compared {
+    absolute $corner gain_margin_db $gain_margin_limit dB
 }
 
 # Offset at tt: the model's Monte Carlo sigma and systematic offset against the

@@ -12,21 +12,22 @@ echo "set num_threads=1" >> .spiceinit
 cp "$here/quads.inc" .
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 
-corners="tt:27:typ tt_cold:-40:typ tt_hot:125:typ ss_cold:-40:wcs ss_hot:125:wcs ff_cold:-40:bcs ff_hot:125:bcs"
+corners=$(tclsh "$here/../../check/config.tcl" corners) || { echo "cannot read the corners"; exit 1; }
 
 # case 1, transconductor at tt and ss_cold, follower at every corner
 ngspice -b "$here/case1_transconductor.cir" > case1_transconductor_tt.log 2>&1
-sed -e "s/mos_tt/mos_ss/" -e "s/^\.temp 27/.temp -40/" \
+set -- $(echo "$corners" | grep '^ss_cold ')
+[ "$1" = ss_cold ] || { echo "no corner ss_cold"; exit 1; }
+sed -e "s/mos_tt/mos_$2/" -e "s/^\.temp 27/.temp $3/" \
   "$here/case1_transconductor.cir" > transconductor_ss_cold.cir
 ngspice -b transconductor_ss_cold.cir > case1_transconductor_ss_cold.log 2>&1
-for corner in $corners; do
-  name=${corner%%:*}
-  rest=${corner#*:}
-  temp=${rest%%:*}
-  sed -e "s/mos_tt/mos_${name%%_*}/" -e "s/^\.temp 27/.temp $temp/" \
+while read -r name process temp res cap; do
+  sed -e "s/mos_tt/mos_$process/" -e "s/^\.temp 27/.temp $temp/" \
     "$here/case1_follower.cir" > "follower_$name.cir"
-  ngspice -b "follower_$name.cir" > "case1_follower_$name.log" 2>&1
-done
+  ngspice -b "follower_$name.cir" < /dev/null > "case1_follower_$name.log" 2>&1
+done <<EOF
+$corners
+EOF
 
 # case 2, passives at each corner section, then the ladder
 for section in typ wcs bcs; do

@@ -9,21 +9,21 @@ rm -rf "$out/run" "$out"/*.txt
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 test -f "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" || { echo "no .spiceinit under PDK_ROOT=$PDK_ROOT"; exit 1; }
 
-corners="tt:27:tt:typ tt_cold:-40:tt:typ tt_hot:125:tt:typ ss_cold:-40:ss:wcs ss_hot:125:ss:wcs ff_cold:-40:ff:bcs ff_hot:125:ff:bcs"
+corners=$(tclsh "$here/../../check/config.tcl" corners) || { echo "cannot read the corners"; exit 1; }
 
-# simulate DECK CORNER TEMP PROCESS PASSIVES DEVICE: one run in its own folder
+# simulate DECK CORNER TEMP PROCESS RES CAP DEVICE: one run in its own folder
 simulate() {
-  deck=$1 corner=$2 temp=$3 process=$4 passives=$5 device=$6
+  deck=$1 corner=$2 temp=$3 process=$4 res=$5 cap=$6 device=$7
   folder="$out/run/$corner/${deck}_$device"
   mkdir -p "$folder"
   cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$folder/.spiceinit"
   echo "set num_threads=1" >> "$folder/.spiceinit"
   model=sg13_hv_nmos pol=1
   [ "$device" = pmos ] && model=sg13_hv_pmos pol=-1
-  sed -e "s/mos_tt/mos_$process/" -e "s/res_typ/res_$passives/" -e "s/cap_typ/cap_$passives/" \
+  sed -e "s/mos_tt/mos_$process/" -e "s/res_typ/res_$res/" -e "s/cap_typ/cap_$cap/" \
     -e "s/^\.temp 27\$/.temp $temp/" -e "s/sg13_hv_nmos/$model/g" -e "s/^\.param pol=1\$/.param pol=$pol/" \
     "$here/$deck.cir" > "$folder/$deck.cir"
-  if ! (cd "$folder" && ngspice -b "$deck.cir" > ngspice.log 2>&1); then
+  if ! (cd "$folder" && ngspice -b "$deck.cir" < /dev/null > ngspice.log 2>&1); then
     echo "ngspice failed on $folder/$deck.cir"; tail -n 5 "$folder/ngspice.log"; exit 1
   fi
 
@@ -38,19 +38,16 @@ header() {
   printf 'corner %s\ntemp %s\nlib %s\n' "$name" "$temp" "$1"
 }
 
-for corner in $corners; do
-  name=${corner%%:*}; rest=${corner#*:}
-  temp=${rest%%:*}; rest=${rest#*:}
-  process=${rest%%:*}; passives=${rest#*:}
+while read -r name process temp res cap; do
   echo "tables at $name"
 
   for device in nmos pmos; do
     for deck in mos_dc mos_gds mos_caps; do
-      simulate $deck "$name" "$temp" "$process" "$passives" $device
+      simulate $deck "$name" "$temp" "$process" "$res" "$cap" $device
     done
   done
-  simulate follower "$name" "$temp" "$process" "$passives" both
-  simulate passives "$name" "$temp" "$process" "$passives" both
+  simulate follower "$name" "$temp" "$process" "$res" "$cap" both
+  simulate passives "$name" "$temp" "$process" "$res" "$cap" both
 
   # raw tables
   run="$out/run/$name"
@@ -61,6 +58,8 @@ for corner in $corners; do
         "$run/mos_caps_$device/caps.txt" "$run/follower_both/follower_$device.txt"
     } > "$out/${name}_$device.txt"
   done
-  { header "res_$passives"; echo "device rppd"; cat "$run/passives_both/rppd.txt"; } > "$out/${name}_rppd.txt"
-  { header "cap_$passives"; echo "device cap_cmim"; cat "$run/passives_both/cmim.txt"; } > "$out/${name}_cmim.txt"
-done
+  { header "res_$res"; echo "device rppd"; cat "$run/passives_both/rppd.txt"; } > "$out/${name}_rppd.txt"
+  { header "cap_$cap"; echo "device cap_cmim"; cat "$run/passives_both/cmim.txt"; } > "$out/${name}_cmim.txt"
+done <<EOF
+$corners
+EOF

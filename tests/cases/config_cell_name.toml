@@ -1,0 +1,2 @@
+[library]
+cells = ["quad_nmos", "quad nmos"]

@@ -1,0 +1,2 @@
+[library]
+cells = ["quad_nmos", "ring_psub", "quad_nmos"]

@@ -15,7 +15,9 @@ On a fresh machine with the tools below:
 
 The sign-off is the `signoff` command, which the project needs on the machine and never changes. `make` ends with `signoff run signoff/dda.toml`, which runs the kit's DRC, LVS with Magic and netgen, and the extraction on every listed cell, and the specification's rows over its seven corners. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, and `make` passes on it. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 
-`signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run.
+`signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run. Two rows of our own that the plan names, `startup` and `conduction`, are not in it yet: signoff refuses a pending row under which nothing fails, and the rows come with their benches. The rules that the design reviews set for parts not built yet are kept in `doc/design_review.rst` (table 'Rules'), with what covers each one today.
+
+The seven corners are read from `signoff/dda.limits.toml` wherever a script needs them, through `check/config.tcl` (Tcl, and `tclsh check/config.tcl corners` for the shell scripts) or `check/config.py` (Python). The library's cell list lives in `signoff/library.toml`, which `signoff/dda.toml` includes and the Makefile and the tests read through the same readers. Cells named `ring_*` are the guard-ring demos, and every other listed cell holds matched devices and goes through the centroid and parasitic checks.
 
 ## What is built
 
@@ -29,7 +31,7 @@ The sign-off is the `signoff` command, which the project needs on the machine an
 | `ring_psub` | `layout/ring_psub.tcl` | Substrate ring around one sg13_hv_nmos (W = 2 um, L = 0.5 um) |
 | `ring_nwell` | `layout/ring_nwell.tcl` | N-well ring around one sg13_hv_pmos (W = 2 um, L = 0.5 um) |
 
-Each cell has its schematic in `xschem/matched/`. The three extra quads are there so that every option that the quad offers is signed off somewhere. signoff extracts every library cell with wire resistance (`parasitics = "rc"`). The DDA (`dda`) and the filter (`leapfrog5`) are listed in `signoff/dda.toml` already, and their rows stay pending until they are built.
+The cells are listed in `signoff/library.toml`, and each has its schematic in `xschem/matched/`. The three extra quads are there so that every option that the quad offers is signed off somewhere. signoff extracts every library cell with wire resistance (`parasitics = "rc"`). The DDA (`dda`) and the filter (`leapfrog5`) are listed in `signoff/dda.toml` already, and their rows stay pending until they are built.
 
 ## The quad
 
@@ -84,17 +86,19 @@ The gate totals spread by 0.23 fF (1.4%) and the drain totals by 0.40 fF (1.2%),
 
 The DDA is sized by `sizing/dda_sizing.tcl` from device tables of the kit, and `doc/sizing_study.md` is the study behind the choices. `make device-tables` runs the short ngspice decks in `sizing/tables/` at the seven corners and writes `sizing/device_summary.tcl`. `make sizing` then writes `sizing/dda_sizes.tcl`, which the DDA's schematic and layout will read, and `sizing/dda_figures.txt`, the figures that its small-signal model predicts at every corner. All three files are generated and committed, and `make test` checks that the two sizing files are what the script writes now.
 
-`make check-sizing` writes the transistor netlist of those sizes (`sizing/check/netlist.tcl`, kit devices only), runs the follower's loop gain at every corner, a DC sweep of one transconductor at tt and ss_hot and a 200-sample Monte Carlo of the offset at tt on the kit's mismatch models, and compares them with the model. The UGF must agree within 20%, the phase margin within 5 degrees and the gain margin within 3 dB at every corner, gm within 15% at tt and ss_hot, the offset sigma within 20% and the offset mean within 0.5 mV of the model's systematic offset. `make test` runs it as `check-sizing-listed`, which passes only when every failure is listed in `tests/misses.txt`. One is listed: the model reads the phase margin at ss_cold 5.7 degrees too high, where the loop gain hovers near 0 dB (see the study).
+`make check-sizing` writes the transistor netlist of those sizes (`sizing/check/netlist.tcl`, kit devices only), runs the follower's loop gain at every corner (one series voltage injection, which serves as a check of the model but not as a measured margin), a DC sweep of one transconductor at tt and ss_hot and a 200-sample Monte Carlo of the offset at tt on the kit's mismatch models, and compares them with the model. Both tables must hold all seven corners of the specification. The UGF must agree within 20%, the phase margin within 5 degrees and the gain margin within 3 dB at every corner, gm within 15% at tt and ss_hot, the offset sigma within 20% and the offset mean within 0.5 mV of the model's systematic offset. `make test` runs it as `check-sizing-listed`, which passes only when every failure is listed in `tests/misses.txt`. One is listed: the model reads the phase margin at ss_cold 5.7 degrees too high, where the loop gain hovers near 0 dB (see the study).
 
 ## Tests
 
-`tests/test_centroids.tcl` reads the flat extraction of every quad, which `make` writes to `build/extract/` with `check/extract.tcl` once for both own checks, prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. In the other quads every device must share one centroid. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
+`tests/test_centroids.tcl` reads the flat extraction of every cell of matched devices in `signoff/library.toml`, which `make` writes to `build/extract/` with `check/extract.tcl` once for both own checks, prints the centroid of every device from `check/centroids.tcl`, and compares `quad_nmos` with the centroid worked out from the drawing rules in the test. In the other cells every device must have as many units as the others, and all must share one centroid. The tolerance is 1 nm, so a swapped pair of units (1.94 um) is caught. The centroid script is also run on cases of our own in `tests/cases/`: a pair in AB over BA, the same pair swapped, and a garbled, a short and a missing input, which must fail.
 
-`tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad and the ring at each limit of their options: L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, W under the kit's minimum and at and under the widths that the routing needs, L off the 10 nm grid, bad patterns, a kind named nokit, misspelled and unknown keys, a source, bulk or dummy net on a device's net, `-dummies 2`, non-numeric values, a negative ring space and a ring under 0.4 um wide. Every case that draws must also be clean in Magic's DRC, and a refusal of an unknown key must name it.
+`tests/test_quad_options.tcl` runs under Magic and draws or refuses the quad and the ring at each limit of their options: L at 10 um and 10.01 um, each kind at its minimum L and 0.01 um under it, W under the kit's minimum and at and under the widths that the routing needs, L off the 10 nm grid, bad patterns, a kind named nokit, misspelled and unknown keys, a source, bulk or dummy net on a device's net, `-dummies 2`, non-numeric values, a negative ring space and a ring under 0.4 um wide. Every case that draws must also be clean in Magic's DRC, and every refused case names a fragment of the message that it expects, with the reason and the value, so a refusal for another reason fails.
 
 `tests/test_parasitics.py` runs the parasitic report on cases of our own: totals just inside and just past 2% and 0.1 fF, gate coupling of 0.99 fF and 1.01 fF, metal differing by 0.0009 um2 and 0.0011 um2, each with the larger value on either device, series units, and missing or garbled inputs, which must fail. It also extracts an isolated Metal3 track 30 um by 0.42 um and compares its capacitance with the 2.059 fF worked out in the test from the kit's area and fringe values, within 10%.
 
-`tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um and 10.005 um, missing, garbled and unparsable device tables (two of them without gds against Vds or the shift of Vt against L), the pick of the worst corner, of Rz (gain margin first, then the margin on UGF and phase margin) and of the least saturation margin, each with unequal values in both orders, an unknown choice, the interpolation, the saturation voltage against hand values, the sense of the drain-voltage shift in the output conductance, gmb against dVt/dVsb worked out from the table, the Vgs of a short device against the table's shift of Vt, and the model's gm against its own table. `tests/test_device_summary.py` tests the table summary with a square-law fit against points made from known K' and Vt with gds/Id against Vds from a known output slope and with the shift of Vt against L from a case drawn 50 mV lower at one length, and refuses missing, empty and garbled tables and a gds/Id that is not positive. `tests/test_sizing_check.tcl` tests the netlist writer and the comparison just inside and just past each tolerance (the offset sigma on both sides), and tables without the gain margin, the offset line or its mean, which must fail, and `tests/test_listed_misses.tcl` the listed misses.
+`tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um accepted and 10.005 um refused, also when the quad is sized with it, missing, garbled and unparsable device tables (two of them without gds against Vds or the shift of Vt against L), the pick of the worst corner, of Rz (gain margin first, then the margin on UGF and phase margin) and of the least saturation margin, each with unequal values in both orders, an unknown choice, the interpolation, the saturation voltage against hand values, the sense of the drain-voltage shift in the output conductance, gmb against dVt/dVsb worked out from the table, the Vgs of a short device against the table's shift of Vt, and the model's gm against its own table. `tests/test_device_summary.py` tests the table summary on the tables of a square-law model, which `tests/cases/device_tables_good/generate.py` writes (the rppd and cap_cmim tables there are typed values), with a square-law fit against points made from known K' and Vt with gds/Id against Vds from a known output slope and with the shift of Vt against L from a case drawn 50 mV lower at one length, and refuses missing, empty and garbled tables and a gds/Id that is not positive. It also checks that the committed model tables are what their generator writes now. `tests/test_sizing_check.tcl` tests the netlist writer and the comparison just inside and just past each tolerance (the offset sigma on both sides), and tables without a corner (the model's and the transistor's in turn), with a line of no corner, with a corner given twice, or without the gain margin, the offset line or its mean, which must fail. It also compares `sizing/dda_figures.txt` with a transistor table equal to it, so a committed model table that lost a corner fails. The fault `dropped_corner` (`tests/faults/dropped_corner.patch`, run by signoff) drops the ss_cold row from that file and must make `make check-sizing-tests` fail. `tests/test_listed_misses.tcl` tests the listed misses.
+
+`tests/test_config.py` runs the Tcl and the Python reader of the corners and the cell list on the real files and on cases of our own (arrays over several lines, inline tables, keys in any order), where both must give the same answer, and on a missing file, a corner without a temperature, a garbled value, an unclosed string, an unknown process or passive section, a corner or a key given twice, a cell listed twice or misnamed and a file without corners or cells, which must fail in both.
 
 `make render` writes a PNG of every layout to `build/png/` with the kit's layer colours (`check/render.py`).
 

@@ -1,6 +1,6 @@
 # DDA sizing study
 
-The DDA keeps the transconductor of 'Design of Analog Filter for Cellular Phone Using CMOS DDA' (Section III): two cross-coupled pairs of source-coupled pairs, T1 on (vpp, vpn) and T2 on (vnp, vnn), where devices c and d see their inputs through level shifters, so gm = beta * Vb. Everything around it was chosen by this study. The chosen design draws 308 uA. In the transistor-level check of its unlaid netlist it has a UGF of at least 22.49 MHz (ss_hot), a phase margin of at least 61.2 degrees (ff_cold), at least 86.6 dB of DC gain and an offset sigma of 1.31 mV at tt, so it meets the binding rows with the margins of the plan (22 MHz, 58 degrees, 1.6 mV, 1 mV of mean). The model of the sizing script agrees with that run within 5.4% on the UGF and 4.4 degrees on the phase margin at six corners, and within 1.9 dB on the gain margin at all seven. At ss_cold the loop gain hovers near 0 dB, the first crossing moves by 11%, and the model reads 5.7 degrees too much phase margin there. Nothing here is signed off, since the DDA's schematic, benches and layout come in later issues, and every DDA row stays in `signoff/pending`.
+The DDA keeps the transconductor of 'Design of Analog Filter for Cellular Phone Using CMOS DDA' (Section III): two cross-coupled pairs of source-coupled pairs, T1 on (vpp, vpn) and T2 on (vnp, vnn), where devices c and d see their inputs through level shifters, so gm = beta * Vb. Everything around it was chosen by this study. The chosen design draws 308 uA. In the transistor-level check of its unlaid netlist it has a UGF of at least 22.49 MHz (ss_hot), a phase margin of at least 61.2 degrees (ff_cold), at least 86.6 dB of DC gain and an offset sigma of 1.31 mV at tt, so it meets the binding rows with the margins of the plan (22 MHz, 58 degrees, 1.6 mV, 1 mV of mean). The model of the sizing script agrees with that run within 5.4% on the UGF and 4.4 degrees on the phase margin at six corners, and within 1.9 dB on the gain margin at all seven. At ss_cold the loop gain hovers near 0 dB, the first crossing moves by 11%, and the model reads 5.7 degrees too much phase margin there. Nothing here is signed off, since the DDA's schematic, benches and layout are not built yet, and every DDA row stays in `signoff/pending`.
 
 ## The chosen design
 
@@ -137,7 +137,7 @@ The previous study's model read 10 degrees too much phase margin at tt and place
 
 ### The cold corners
 
-The previous bench broke the loop with a 1 kH inductor and a 1 F capacitor. At tt_cold and ff_cold ngspice found no operating point by gmin or source stepping, and its transient operating point settled with the output at vdd. That state was listed as a possible latch. The bench now injects the test voltage in series between out and vnp, and 1 Tohm from every node to ground lets source stepping finish. Every corner then converges to the follower's own operating point with the output at vcm, so the latch was an artifact of the bench. Whether the DDA starts at every corner from a supply ramp is still for the start-up bench of the next issue.
+The previous bench broke the loop with a 1 kH inductor and a 1 F capacitor. At tt_cold and ff_cold ngspice found no operating point by gmin or source stepping, and its transient operating point settled with the output at vdd. That state was listed as a possible latch. The bench now injects the test voltage in series between out and vnp, and 1 Tohm from every node to ground lets source stepping finish. Every corner then converges to the follower's own operating point with the output at vcm, so the latch was an artifact of the bench. Whether the DDA starts at every corner from a supply ramp is left to the start-up bench, which is not built yet.
 
 ## Open points
 

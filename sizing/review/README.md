@@ -127,6 +127,6 @@ This case needs the DDA, so we give only an estimate. From wcs to bcs at 125 C, 
 | gm follows 1/R and the non-dominant pole stays (the case's premise, with the kit's spread) | x 1.49 | 47° |
 | Constant-gm bias moves every gm with 1/R, so the second-stage pole gm2 / 10 pF rises too | x 1.22 | 53° |
 
-Both figures fall below 55 degrees. However, the locked ff_cold and ff_hot corners already pair the DDA with bcs passives, so the passive part of this shift is already tested at every landing. With a constant-gm bias, the gm of every stage follows R rather than the MOS corner, to first order. The crossing therefore differs from ff_hot mainly in what constant-gm does not fix: the followers' Vb, device capacitances, and the temperature. That second-order difference is exactly what only the loop bench on the real DDA can show.
+Both figures fall below 55 degrees. However, the locked ff_cold and ff_hot corners already pair the DDA with bcs passives, so the passive part of this shift is already covered by the locked corners once the loop bench runs on the DDA. With a constant-gm bias, the gm of every stage follows R rather than the MOS corner, to first order. The crossing therefore differs from ff_hot mainly in what constant-gm does not fix: the followers' Vb, device capacitances, and the temperature. That second-order difference is exactly what only the loop bench on the real DDA can show.
 
 **Verdict: cannot be shown before the DDA is built.** The first-order estimate does not support a 5 degree loss beyond the locked corners, because the ff corners already carry the bcs passives. Running the loop bench in the crossings is still cheap, and it is the only way to see the MOS part.
