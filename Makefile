@@ -10,8 +10,8 @@ PYTHON := /usr/bin/python3
 VENV := build/venv
 
 # Demo cells of the matched library, from the list that signoff reads too
-CELLS := $(shell tclsh check/config.tcl cells)
-QUADS := $(shell tclsh check/config.tcl matched)
+CELLS := $(shell $(PYTHON) check/config.py cells)
+QUADS := $(shell $(PYTHON) check/config.py matched)
 ifeq ($(CELLS),)
 $(error no library cells read from signoff/library.toml)
 endif
@@ -68,7 +68,7 @@ signoff: layouts netlists
 		tail -n 1 build/log/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; \
 		exit 1
 
-# Readers of the corners and the cell list, in Tcl against Python
+# Readers of the corners and the cell list
 check-config:
 	$(PYTHON) tests/test_config.py
 

@@ -1,5 +1,5 @@
-# Corner and cell readers of check/config.tcl and check/config.py, each
-# against the other and on broken cases
+# Corner and cell reader of check/config.py, and its Tcl front end
+# check/config.tcl, which must pass on every answer and every refusal
 import subprocess
 import sys
 import unittest

@@ -57,7 +57,7 @@ EOF
 
 # corner: mos section, temperature, res and cap sections
 declare -A mos temp res cap
-table=$(tclsh "$here/../../check/config.tcl" corners) || fail "cannot read the corners"
+table=$(python3 "$here/../../check/config.py" corners) || fail "cannot read the corners"
 corners=""
 while read -r name m t r c; do
     mos[$name]=$m

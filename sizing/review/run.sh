@@ -12,7 +12,7 @@ echo "set num_threads=1" >> .spiceinit
 cp "$here/quads.inc" .
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 
-corners=$(tclsh "$here/../../check/config.tcl" corners) || { echo "cannot read the corners"; exit 1; }
+corners=$(python3 "$here/../../check/config.py" corners) || { echo "cannot read the corners"; exit 1; }
 
 # case 1, transconductor at tt and ss_cold, follower at every corner
 ngspice -b "$here/case1_transconductor.cir" > case1_transconductor_tt.log 2>&1

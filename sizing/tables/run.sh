@@ -9,7 +9,7 @@ rm -rf "$out/run" "$out"/*.txt
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 test -f "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" || { echo "no .spiceinit under PDK_ROOT=$PDK_ROOT"; exit 1; }
 
-corners=$(tclsh "$here/../../check/config.tcl" corners) || { echo "cannot read the corners"; exit 1; }
+corners=$(python3 "$here/../../check/config.py" corners) || { echo "cannot read the corners"; exit 1; }
 
 # simulate DECK CORNER TEMP PROCESS RES CAP DEVICE: one run in its own folder
 simulate() {

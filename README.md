@@ -17,7 +17,7 @@ The sign-off is the `signoff` command, which the project needs on the machine an
 
 `signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run. Two rows of our own that the plan names, `startup` and `conduction`, are not in it yet: signoff refuses a pending row under which nothing fails, and the rows come with their benches. The rules that the design reviews set for parts not built yet are kept in `doc/design_review.rst` (table 'Rules'), with what covers each one today.
 
-The seven corners are read from `signoff/dda.limits.toml` wherever a script needs them, through `check/config.tcl` (Tcl, and `tclsh check/config.tcl corners` for the shell scripts) or `check/config.py` (Python). The library's cell list lives in `signoff/library.toml`, which `signoff/dda.toml` includes and the Makefile and the tests read through the same readers. Cells named `ring_*` are the guard-ring demos, and every other listed cell holds matched devices and goes through the centroid and parasitic checks.
+The seven corners are read from `signoff/dda.limits.toml` wherever a script needs them, by one reader, `check/config.py` (Python's tomllib). Shell scripts call it as `python3 check/config.py corners`, and Tcl scripts through `check/config.tcl`, which runs it. The library's cell list lives in `signoff/library.toml`, which `signoff/dda.toml` includes and the Makefile and the tests read through the same reader. Cells named `ring_*` are the guard-ring demos, and every other listed cell holds matched devices and goes through the centroid and parasitic checks.
 
 ## What is built
 
@@ -98,7 +98,7 @@ The DDA is sized by `sizing/dda_sizing.tcl` from device tables of the kit, and `
 
 `tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um accepted and 10.005 um refused, also when the quad is sized with it, missing, garbled and unparsable device tables (two of them without gds against Vds or the shift of Vt against L), the pick of the worst corner, of Rz (gain margin first, then the margin on UGF and phase margin) and of the least saturation margin, each with unequal values in both orders, an unknown choice, the interpolation, the saturation voltage against hand values, the sense of the drain-voltage shift in the output conductance, gmb against dVt/dVsb worked out from the table, the Vgs of a short device against the table's shift of Vt, and the model's gm against its own table. `tests/test_device_summary.py` tests the table summary on the tables of a square-law model, which `tests/cases/device_tables_good/generate.py` writes (the rppd and cap_cmim tables there are typed values), with a square-law fit against points made from known K' and Vt with gds/Id against Vds from a known output slope and with the shift of Vt against L from a case drawn 50 mV lower at one length, and refuses missing, empty and garbled tables and a gds/Id that is not positive. It also checks that the committed model tables are what their generator writes now. `tests/test_sizing_check.tcl` tests the netlist writer and the comparison just inside and just past each tolerance (the offset sigma on both sides), and tables without a corner (the model's and the transistor's in turn), with a line of no corner, with a corner given twice, or without the gain margin, the offset line or its mean, which must fail. It also compares `sizing/dda_figures.txt` with a transistor table equal to it, so a committed model table that lost a corner fails. The fault `dropped_corner` (`tests/faults/dropped_corner.patch`, run by signoff) drops the ss_cold row from that file and must make `make check-sizing-tests` fail. `tests/test_listed_misses.tcl` tests the listed misses.
 
-`tests/test_config.py` runs the Tcl and the Python reader of the corners and the cell list on the real files and on cases of our own (arrays over several lines, inline tables, keys in any order), where both must give the same answer, and on a missing file, a corner without a temperature, a garbled value, an unclosed string, an unknown process or passive section, a corner or a key given twice, a cell listed twice or misnamed and a file without corners or cells, which must fail in both.
+`tests/test_config.py` runs the reader of the corners and the cell list, and its Tcl front end, on the real files and on cases of our own (arrays over several lines, inline tables, keys in any order), where both must give the same answer, and on a missing file, a corner without a temperature, a garbled value, an unclosed string, an unknown process or passive section, a corner or a key given twice, a cell listed twice or misnamed and a file without corners or cells, which must fail through both.
 
 `make render` writes a PNG of every layout to `build/png/` with the kit's layer colours (`check/render.py`).
 
