@@ -191,27 +191,58 @@ def slew_cases():
     slew_case("slew_fall_short_of_20", 8.0, 8.0, final=-0.25, absent=["slew_vus"])
 
 
-# Startup: the errors are read at 20 us, 32 us and 44 us against the
-# operating point, and the held levels at 21.9 us and 33.9 us
+# Startup: at each level (vcm - 0.45 V, vcm, vcm + 0.45 V) the stub's operating
+# point sits off in by the op error, and each reading off that operating point
+# by its event's error. Each figure is the worst over the levels, in mV.
 
-def startup_case(name, ramp, high, low, stub="dda_stub_startup.cir"):
-    parameters = {"settled": 1.2, "ramp_error": ramp, "high_error": high, "low_error": low,
-                  "held_high": 3.25, "held_low": 0.05}
-    errors = [1000 * abs(ramp), 1000 * abs(high), 1000 * abs(low)]
-    expected = {"held_high_v": 3.25, "held_low_v": 0.05, "settle_ramp_mv": errors[0],
-                "settle_high_mv": errors[1], "settle_low_mv": errors[2],
-                "settle_mv": max(errors)}
+EVENTS = ["op", "ramp", "high", "low", "fast", "late"]
+LEVELS = ["minus", "zero", "plus"]
+
+# every error in mV, distinct by event so that a figure under the wrong name shows
+QUIET = {"op": [0.02, -0.03, 0.04], "ramp": [-0.11, 0.12, -0.13], "high": [0.21, -0.22, 0.23],
+         "low": [-0.31, 0.32, -0.33], "fast": [0.41, -0.42, 0.43], "late": [-0.51, 0.52, -0.53]}
+
+
+def startup_case(name, errors, stub="dda_stub_startup.cir"):
+    parameters = {"held_high": 3.25, "held_low": 0.05}
+    expected = {"held_high_v": 3.25, "held_low_v": 0.05}
+    for event in EVENTS:
+        for level, error in zip(LEVELS, errors[event]):
+            parameters["%s_%s" % (event, level)] = error / 1000
+        expected["settle_%s_mv" % event] = max(abs(error) for error in errors[event])
+    expected["settle_mv"] = max(expected["settle_%s_mv" % event] for event in EVENTS)
     tolerance = {"*": ("abs", 1e-3), "held_high_v": ("abs", 1e-6), "held_low_v": ("abs", 1e-6)}
     known(name, "startup", stub, parameters, expected, tolerance)
 
 
+def with_error(event, level, error):
+    errors = dict(QUIET)
+    errors[event] = list(QUIET[event])
+    errors[event][LEVELS.index(level)] = error
+    return errors
+
+
 def startup_cases():
-    startup_case("startup_ramp_worst", -0.6e-3, 0.3e-3, -0.1e-3)
-    startup_case("startup_high_worst", 0.2e-3, -0.7e-3, 0.4e-3)
-    startup_case("startup_low_worst", 0.3e-3, 0.2e-3, -0.8e-3)
-    startup_case("startup_under_limit", 0.1e-3, 0.99e-3, -0.2e-3)
-    startup_case("startup_over_limit", -1.01e-3, 0.2e-3, 0.1e-3)
-    startup_case("startup_corner_at_stop", 0.2e-3, 0.3e-3, 0.4e-3, "dda_stub_startup_stop.cir")
+    worst = [("op", "minus", 0.8), ("ramp", "zero", -0.8), ("high", "plus", 0.8),
+             ("low", "minus", -0.8), ("fast", "zero", 0.8), ("late", "plus", -0.8)]
+    for event, level, error in worst:
+        startup_case("startup_%s_worst" % event, with_error(event, level, error))
+
+    falling = {event: [0.9 - 0.1 * index, -(0.5 - 0.05 * index), 0.1 + 0.01 * index]
+               for index, event in enumerate(EVENTS)}
+    rising = {event: errors[::-1] for event, errors in falling.items()}
+    startup_case("startup_worst_at_first_level", falling)
+    startup_case("startup_worst_at_last_level", rising)
+
+    startup_case("startup_under_limit", with_error("fast", "minus", 0.99))
+    startup_case("startup_over_limit", with_error("low", "plus", -1.01))
+
+    # out at ground at the low level, an operating point that every reading then matches
+    latched = {event: [0.0, 0.0, 0.0] for event in EVENTS}
+    latched["op"] = [-450.0, 0.0, 0.0]
+    startup_case("startup_op_off_input", latched)
+
+    startup_case("startup_corner_at_stop", QUIET, "dda_stub_startup_stop.cir")
 
 
 # Conduction: a current of balance * (1 + slope * x) over x = -0.1 V to
