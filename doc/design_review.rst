@@ -403,13 +403,17 @@ later change can be checked against them.
        other topology, and ``tests/test_dda_schematic.py`` holds the
        schematic to that netlist.
    * - R2
-     - A start-up bench of our own (supply ramp, and release of the output
-       from either rail in the unity-gain connection) settles at every
-       corner.
+     - A start-up bench of our own (slow and fast supply ramps, a late
+       reference, and release of the output from either rail in the
+       unity-gain connection, with the input across the swing) settles at
+       every corner.
      - Case 1
      - The ``startup`` bench and row (ours, at most 1 mV 10 us after each
-       event), met on the schematic at every corner, at most 0.19 uV
-       (tt_cold, 2e4445e). Not yet after extraction.
+       event, with the input at vcm and at vcm +- 0.45 V). The row fails on
+       the schematic at every corner: with the input at vcm - 0.45 V the
+       follower latches near ground after the release from ground and after
+       a 100 ns supply ramp (372.7 mV to 421.1 mV, signoff run at 408200d).
+       Not yet after extraction.
    * - R3
      - Every quad device keeps at least 10% of its balance current over
        +-0.2 V of differential input at every corner, so gm = beta * Vb

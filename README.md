@@ -15,7 +15,7 @@ On a fresh machine with the tools below:
 
 The sign-off is the `signoff` command, which the project needs on the machine and never changes. `make` ends with `signoff run signoff/dda.toml`, which runs the kit's DRC, LVS with Magic and netgen, and the extraction on every listed cell, and the specification's rows over its seven corners. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, and `make` passes on it. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 
-`signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run. `signoff/dda.toml` adds two binding rows of our own that the plan names: `startup` (the follower settles within 1 mV 10 us after a supply ramp and after a release of its output from either rail) and `conduction` (every quad device keeps at least 10% of its balance current over +-0.2 V of differential input). The DDA has no layout yet (`layout = ""`), so signoff holds its schematic netlist to every row (the items ROW/schematic), and only the rows' extracted items stay in `signoff/pending`, except the offset sigma, which the schematic misses too. The rules that the design reviews set for parts not built yet are kept in `doc/design_review.rst` (table 'Rules'), with what covers each one today.
+`signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run. `signoff/dda.toml` adds two binding rows of our own that the plan names: `startup` (the follower, with its input at vcm and at vcm +- 0.45 V, settles within 1 mV 10 us after a slow or a fast supply ramp, a late ibias and a release of its output from either rail) and `conduction` (every quad device keeps at least 10% of its balance current over +-0.2 V of differential input). The DDA has no layout yet (`layout = ""`), so signoff holds its schematic netlist to every row (the items ROW/schematic), and only the rows' extracted items stay in `signoff/pending`, except the offset sigma, which the schematic misses too. The rules that the design reviews set for parts not built yet are kept in `doc/design_review.rst` (table 'Rules'), with what covers each one today.
 
 The seven corners are read from `signoff/dda.limits.toml` wherever a script needs them, by one reader, `check/config.py` (Python's tomllib). Shell scripts call it as `python3 check/config.py corners`, and Tcl scripts through `check/config.tcl`, which runs it. The library's cell list lives in `signoff/library.toml`, which `signoff/dda.toml` includes and the Makefile and the tests read through the same reader. Cells named `ring_*` are the guard-ring demos, and every other listed cell holds matched devices and goes through the centroid and parasitic checks.
 

@@ -121,7 +121,7 @@ Each bench is an xschem schematic in `bench/`, netlisted by `make benches` to `b
 | `cmrr` | Fed back through vnp with 1 V AC on vpp and vpn, then through vpn with 1 V AC on vnp and vnn, at 1 Hz; and the operating point | `cmrr1_db`, `cmrr2_db`, `cmrr_db` once for each port, `idd_ua` | cmrr, supply_current |
 | `offset` | No stimulus; signoff draws the kit's mismatch in 40 fixed samples | `vos_mv` = out - vcm | offset_sigma, offset_mean |
 | `slew` | A 1 V step on vpp centred on vcm, up at 1 us and down at 3 us | `slew_rise_vus`, `slew_fall_vus` (20% to 80%), `slew_vus`, the lower | slew_rate (stretch) |
-| `startup` | The supply and ibias ramp from 0 over 10 us; then out is held at vdd (22 us) and at ground (34 us) through a 10 ohm switch and released | `held_high_v`, `held_low_v`, and the error against the operating point 10 us after each event, `settle_mv` the greatest | startup (ours, at most 1 mV) |
+| `startup` | The follower with vpp from Vin through 10 kohm and vpn, vnn from vcm through 1 kohm, at three input levels (vcm - 0.45 V, vcm, vcm + 0.45 V). Each level runs three transients from zero: supply and ibias ramp over 10 us, then out is held at vdd (to 22 us) and at ground (to 34 us) through a 10 ohm switch and released; supply and ibias ramp over 100 ns; the supply ramps over 20 us and ibias arrives at 30 us | the error against the level's operating point 10 us after each event, worst over the levels (`settle_ramp_mv`, `settle_high_mv`, `settle_low_mv`, `settle_fast_mv`, `settle_late_mv`), the operating point against the input (`settle_op_mv`), `settle_mv` the greatest, and `held_high_v`, `held_low_v` | startup (ours, at most 1 mV) |
 | `conduction` | vpp at vcm + vd/2, vpn and vnn at vcm - vd/2, vd from -0.2 V to 0.2 V, so both transconductors see vd at vcm; each quad device copied by a replica of its size on its own gate, source and drain nets | each device's least share of its current at vd = 0, `least_share_pct` | conduction (ours, at least 10%) |
 
 The conduction bench reads the quad currents through replicas because signoff renumbers devices in the netlists it simulates, while net voltages keep their names; the replica's current equals the device's own operating-point current to within 0.012% (below).
@@ -144,22 +144,24 @@ The two ports' CMRR are equal because the two transconductors are: the compariso
 
 Our double-injection deck and the Tian probe agree in the DDA to 0.12%, but they are not the same formula. The sizing check's form uses only the voltage run's v(out) and the current run's probe current, and Tian's adds the cross terms of both runs. The two give the same loop gain when nothing passes from out back to vnp except through the probe; on a known-answer network with 2 pF from out to vnp (`tests/test_dda_measures.py`, case `loop_reverse`) the bench matches the value of Tian's formula worked out for that two-port in the test, and a bench with the sizing check's form in its place fails that case. In the DDA little passes back that way, so the difference is small.
 
-`make check-dda-measures` (`tests/test_dda_measures.py`) runs each bench's own measurement code on stubs of known answer in place of the DDA: slopes just under and over 10 V/us with the slower edge first and last, settling errors just under and over 1 mV with the greatest at each of the three readings, conduction shares just under and over 10% with the least first and last, CMRR of each port worse in turn, and loop gains of one and three poles and one with reverse transmission. A missing deck and one without its control block fail.
+`make check-dda-measures` (`tests/test_dda_measures.py`) runs each bench's own measurement code on stubs of known answer in place of the DDA: slopes just under and over 10 V/us with the slower edge first and last, settling errors just under and over 1 mV with the greatest at each of the six readings and at the first and the last input level, an operating point 450 mV off its input, conduction shares just under and over 10% with the least first and last, CMRR of each port worse in turn, and loop gains of one and three poles and one with reverse transmission. A missing deck and one without its control block fail.
 
 ## Results
 
-`signoff run signoff/dda.toml` at commit 2e4445e, in a clean clone under `.ci/run` (its `build/signoff/dda/spec/values.csv`), on the schematic netlist:
+`signoff run signoff/dda.toml` at commit 2e4445e, in a clean clone under `.ci/run` (its `build/signoff/dda/spec/values.csv`), on the schematic netlist. The settling column is from the start-up bench over the swing, `signoff run signoff/dda.toml --only spec` at commit 408200d:
 
-| Corner | DC gain (dB) | UGF (MHz) | Phase margin (deg) | CMRR (dB), lesser port | Supply (uA) | Slew (V/us) | Settling error (uV) | Least conduction (%) |
+| Corner | DC gain (dB) | UGF (MHz) | Phase margin (deg) | CMRR (dB), lesser port | Supply (uA) | Slew (V/us) | Settling error (mV) | Least conduction (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 101.2 | 29.64 | 71.4 | 108.5 | 392.9 | 13.25 | 0.008 | 21.86 |
-| tt_cold | 103.2 | 35.66 | 71.0 | 110.0 | 391.4 | 13.20 | 0.192 | 14.32 |
-| tt_hot | 90.7 | 23.64 | 68.5 | 102.7 | 394.7 | 13.30 | 0.058 | 32.11 |
-| ss_cold | 104.7 | 34.11 | 78.6 | 104.7 | 389.9 | 13.05 | 0.127 | 15.19 |
-| ss_hot | 93.4 | 22.08 | 76.1 | 100.7 | 393.8 | 13.17 | 0.070 | 33.07 |
-| ff_cold | 101.5 | 36.93 | 62.1 | 112.1 | 392.5 | 13.32 | 0.151 | 13.49 |
-| ff_hot | 87.2 | 25.21 | 59.2 | 103.4 | 395.5 | 13.42 | 0.015 | 31.17 |
-| Limit | at least 60 | at least 20 | at least 55 | at least 60 | at most 400 | at least 10 (stretch) | at most 1000 (ours) | at least 10 (ours) |
+| tt | 101.2 | 29.64 | 71.4 | 108.5 | 392.9 | 13.25 | 408.03 | 21.86 |
+| tt_cold | 103.2 | 35.66 | 71.0 | 110.0 | 391.4 | 13.20 | 420.93 | 14.32 |
+| tt_hot | 90.7 | 23.64 | 68.5 | 102.7 | 394.7 | 13.30 | 373.96 | 32.11 |
+| ss_cold | 104.7 | 34.11 | 78.6 | 104.7 | 389.9 | 13.05 | 420.71 | 15.19 |
+| ss_hot | 93.4 | 22.08 | 76.1 | 100.7 | 393.8 | 13.17 | 374.35 | 33.07 |
+| ff_cold | 101.5 | 36.93 | 62.1 | 112.1 | 392.5 | 13.32 | 421.10 | 13.49 |
+| ff_hot | 87.2 | 25.21 | 59.2 | 103.4 | 395.5 | 13.42 | 372.69 | 31.17 |
+| Limit | at least 60 | at least 20 | at least 55 | at least 60 | at most 400 | at least 10 (stretch) | at most 1 (ours) | at least 10 (ours) |
+
+The start-up row fails at every corner. With its input at vcm - 0.45 V, the low end of the swing, the follower latches near ground after the release from ground and after the 100 ns supply ramp. At vcm and vcm + 0.45 V every reading stays under 0.001 mV.
 
 Over signoff's 40 mismatch samples at tt the offset sigma is 2.218 mV (at most 2 mV: missed) and the mean 0.272 mV (within 2 mV: met). Without mismatch the offset is -0.027 mV at tt (`signoff sim signoff/dda.toml offset --schematic --corner tt --samples 0` at 2e4445e), so the mean is mostly the 40 samples' own spread: sigma over the square root of 40 is 0.35 mV.
 
@@ -181,6 +183,7 @@ The plan's design margins gate nothing; here they are against the run above.
 ## Not done yet
 
 - The layout, and every row after extraction.
+- The start-up row: the follower latches near ground with its input at the low end of the swing.
 - The offset sigma: 2.218 mV at tt over signoff's 40 samples, over the specification's 2 mV and the plan's 1.6 mV. The sizing study's recorded attempts did not bring it under 2 mV with every other row met.
 - Finger and unit counts in the sizes file, which come with the layout.
 - The crossings (slow MOS with fast passives and the reverse, 3.0 V supply) are not run on these benches.
