@@ -31,6 +31,7 @@ namespace eval sizing {
     # left empty is derived: the quad from the gm goal, the tail from delta,
     # a follower's source from its current, the mirror from its area and
     # overdrive, the degeneration from its voltage, and Rz from its list.
+    # An empty gate_bypass leaves nc1 without its capacitor.
     variable defaults {
         quad pmos
         shifter two
@@ -39,7 +40,7 @@ namespace eval sizing {
         load cascode
         degeneration 0.2
         degeneration_l 30.5
-        quad_cascode bias
+        quad_cascode diode
         compensation indirect
         vcm 0.9
         ibias 10e-6
@@ -64,9 +65,10 @@ namespace eval sizing {
         stage2 {w 10 l 0.5}
         mirror_cascode {w 40 l 1}
         quad_cascode_size {w 40 l 0.5}
+        gate_bypass {w 18 l 18}
         cascode_diodes {10 20}
         cc {w 22.5 l 22.5}
-        rz 33
+        rz 36
         rz_list {15 20 25 30 35}
         rz_width 2
         bias_l 2
@@ -627,6 +629,10 @@ proc sizing::size {choices} {
         given_size $name [dict get $c $name]
     }
     given_size cc [dict get $c cc] 0
+    set gate_bypass [dict get $c gate_bypass]
+    if {$gate_bypass ne ""} {
+        given_size gate_bypass $gate_bypass 0
+    }
     set cascode_diodes [dict get $c cascode_diodes]
     if {[llength $cascode_diodes] != 2} {
         error "cascode_diodes '$cascode_diodes' is not two widths"
@@ -655,6 +661,9 @@ proc sizing::size {choices} {
         dict set sizes $name [list device cmim {*}[dict get $c $name]]
     }
     dict set sizes quad_cascode [list device $quad {*}[dict get $c quad_cascode_size]]
+    if {$gate_bypass ne ""} {
+        dict set sizes gate_bypass [list device cmim {*}$gate_bypass]
+    }
     dict set sizes mirror [list device $mirror w $mirror_w l $mirror_l]
     dict set sizes mirror_cascode [list device $mirror {*}[dict get $c mirror_cascode]]
     dict set sizes degeneration [list device rppd w $rppd_w l $rppd_l]
@@ -830,6 +839,9 @@ proc sizing::operating_point {sizes choices corner} {
         rz [resistance $corner [dict get $sizes rz w] [dict get $sizes rz l]] \
         ic_over_ia [expr {$ic / $ia}] vov_a $vov \
         x0_v [expr {$quad_device eq "pmos" ? $supply - $v0 : $v0}]]
+    if {[dict exists $sizes gate_bypass]} {
+        dict set op gate_bypass [expr {[table $corner cmim c_per_um2] * [dict get $sizes gate_bypass w] * [dict get $sizes gate_bypass l]}]
+    }
     foreach side $followers {
         dict set op follower_$side $follower($side)
         dict set op source_$side $source($side)
@@ -1023,6 +1035,9 @@ proc sizing::network {op sizes choices inputs} {
         stamp_mos matrix [dict get $bias cascode_source] $at(vbnc) $source_line gnd gnd
         stamp_mos matrix [dict get $bias cascode_diode1] $at(vbnc) $at(vbnc) $at(nc1) gnd
         stamp_mos matrix [dict get $bias cascode_diode2] $at(nc1) $at(nc1) gnd gnd
+    }
+    if {[dict exists $op gate_bypass]} {
+        stamp matrix $at(nc1) gnd 0 [dict get $op gate_bypass]
     }
 
     # unknowns are the nodes left after the aliases; driven inputs move to the right side
@@ -1653,7 +1668,12 @@ variable sizing::study {
     {"both followers bypassed (30 x 30 um)" {bypass 1}}
     {"bypass a 20 x 20 um" {bypass_a {w 20 l 20}}}
     {"bypass a 40 x 40 um" {bypass_a {w 40 l 40}}}
-    {"quad cascode gates on nc1" {quad_cascode diode}}
+    {"quad cascode gates on ibias" {quad_cascode bias}}
+    {"gates on ibias, no gate bypass, Rz 2/33" {quad_cascode bias gate_bypass {} rz 33}}
+    {"no gate bypass" {gate_bypass {}}}
+    {"no gate bypass, Rz 2/33" {gate_bypass {} rz 33}}
+    {"gate bypass 12 x 12 um" {gate_bypass {w 12 l 12}}}
+    {"gate bypass 25 x 25 um" {gate_bypass {w 25 l 25}}}
     {"no quad cascode" {quad_cascode none}}
     {"quad from the gm goal" {quad_size {}}}
     {"quad from the gm goal, gm x1.1" {quad_size {} gm_margin 1.1}}
@@ -1680,7 +1700,8 @@ variable sizing::study {
     {"Cc 22 x 22 um" {cc {w 22 l 22}}}
     {"Cc 26 x 26 um" {cc {w 26 l 26}}}
     {"Rz 2/25" {rz 25}}
-    {"Rz 2/35" {rz 35}}
+    {"Rz 2/33" {rz 33}}
+    {"Rz 2/40" {rz 40}}
     {"Rz picked from its list" {rz {}}}
 }
 

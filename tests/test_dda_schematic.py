@@ -145,6 +145,8 @@ def main():
                 "case", os.path.join(CASES, "dda_netlist_net_swapped.spice"), reference))
             expect_failure("case_device_missing", lambda: compare(
                 "case", os.path.join(CASES, "dda_netlist_device_missing.spice"), reference))
+            expect_failure("case_gate_bypass_missing", lambda: compare(
+                "case", os.path.join(CASES, "dda_netlist_gate_bypass_missing.spice"), reference))
             expect_failure("case_garbled", lambda: compare(
                 "case", os.path.join(CASES, "dda_netlist_garbled.spice"), reference))
             expect_failure("case_missing_file", lambda: compare(

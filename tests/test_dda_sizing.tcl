@@ -102,6 +102,9 @@ foreach {name choices pattern} {
     degeneration_garbled {degeneration -0.1 degeneration_l {}} {^degeneration '-0.1'}
     rz_garbled      {rz 3O}                  {^rz '3O'}
     rz_zero         {rz 0}                   {^rz '0'}
+    gate_bypass_garbled {gate_bypass {w 18 l x}} {^gate_bypass: l 'x'}
+    gate_bypass_no_l {gate_bypass {w 18}}    {^gate_bypass: 'w 18' is not \{w W l L\}$}
+    gate_bypass_zero {gate_bypass {w 0 l 18}} {^gate_bypass: w '0'}
     cascode_diodes_one {cascode_diodes {10}} {^cascode_diodes '10' is not two widths$}
     follower_below_table {follower_a_source {w 0.198 l 10} follower_a {w 100 l 1}}  {^follower_a: 9.9e-10 A per square is outside}
     source_too_narrow {follower_a_source {} follower_a_current 9.9e-8} {^follower_a_source: width '0.04' is below the kit's 0.15 um}
@@ -441,14 +444,15 @@ set scratch /tmp/dda_sizing_test_sizes.[pid]
 file delete -force $scratch
 file mkdir $scratch
 foreach {name choices devices} {
-    pmos_two_bypass_a {quad_cascode diode}                48
-    pmos_two_bypass {bypass 1}                            52
-    pmos_two        {bypass 0}                            44
-    pmos_one_bypass {shifter one bypass 1}                40
-    pmos_one        {shifter one bypass 0}                36
-    pmos_cascode_bias {quad_cascode bias}                 48
-    nmos_two_bypass_a {quad nmos vcm 2.3}                 48
-    nmos_one        {quad nmos vcm 2.3 shifter one bypass 0} 36
+    pmos_two_bypass_a {quad_cascode diode}                49
+    pmos_two_bypass {bypass 1}                            53
+    pmos_two        {bypass 0}                            45
+    pmos_one_bypass {shifter one bypass 1}                41
+    pmos_one        {shifter one bypass 0}                37
+    pmos_cascode_bias {quad_cascode bias}                 49
+    pmos_no_gate_bypass {gate_bypass {}}                  48
+    nmos_two_bypass_a {quad nmos vcm 2.3}                 49
+    nmos_one        {quad nmos vcm 2.3 shifter one bypass 0} 37
 } {
     if {[catch {sizing::size $choices} result]} {
         report sizes_${name}_netlist 0 "sizing refused: $result"
@@ -490,13 +494,26 @@ foreach {name gate} {pmos_two_bypass_a nc1 pmos_cascode_bias ibias} {
     }
     report netlist_quad_cascode_gate_$name [expr {[lindex $line 2] eq $gate}] "XPC1 line '$line', gate should be $gate"
 }
+
+# gate bypass: a cap_cmim from nc1 to vss, or none when its choice is empty
+foreach {name expected} {pmos_two_bypass_a {{XCNC nc1 vss cap_cmim w=18u l=18u}} pmos_no_gate_bypass {}} {
+    set netlist [file join $scratch $name.spice]
+    set lines {}
+    if {[file exists $netlist]} {
+        set channel [open $netlist]
+        set lines [lsearch -all -inline -regexp [split [read $channel] \n] {^X\S+ nc1 \S+ cap_cmim }]
+        close $channel
+    }
+    report netlist_gate_bypass_$name [expr {$lines eq $expected}] \
+        "capacitors on nc1: '$lines', expected '$expected'"
+}
 file delete -force $scratch
 
 # explicit sizes are written as given, and the sources' currents follow their W/L
 # against the 4/2 unit at 10 uA
 set explicit {quad_size {w 33.3 l 3.1} tail 80e-6 mirror {w 120 l 4} degeneration_l 40
     follower_a_source {w 3 l 9} follower_c_source {w 5 l 8} cascode_diodes {12 22} rz 28
-    follower_a {w 90 l 2} follower_c {w 12 l 6} bypass_a {w 25 l 25}}
+    follower_a {w 90 l 2} follower_c {w 12 l 6} bypass_a {w 25 l 25} gate_bypass {w 14 l 16}}
 lassign [sizing::size $explicit] sizes merged
 set wrong {}
 foreach {role expected} {
@@ -509,6 +526,7 @@ foreach {role expected} {
     follower_a {device pmos w 90 l 2}
     follower_c {device pmos w 12 l 6}
     bypass_a {device cmim w 25 l 25}
+    gate_bypass {device cmim w 14 l 16}
     cascode_diode1 {device nmos w 12 l 1}
     cascode_diode2 {device nmos w 22 l 1}
     rz {device rppd w 2 l 28}
@@ -567,6 +585,48 @@ foreach corner $sizing::corners {
     }
 }
 report quad_cascode_diode_lowers_x0 [expr {![llength $wrong]}] [join $wrong {; }]
+
+# the gate bypass is a capacitor from nc1 to ground of the corner's cap_cmim
+# per um2, and nothing else of the network changes
+lassign [sizing::size {}] bypassed_sizes bypassed_merged
+lassign [sizing::size {gate_bypass {}}] bare_sizes bare_merged
+report gate_bypass_sized [expr {[dict get $bypassed_sizes gate_bypass] eq {device cmim w 18 l 18}
+    && ![dict exists $bare_sizes gate_bypass]}] "gate_bypass [dict get $bypassed_sizes gate_bypass], without it [dict exists $bare_sizes gate_bypass]"
+set inputs {vpp 0 vpn 0 vnp inject vnn 0}
+set wrong {}
+foreach corner {ss_cold ff_hot} {
+    set bypassed_op [sizing::operating_point $bypassed_sizes $bypassed_merged $corner]
+    set bare_op [sizing::operating_point $bare_sizes $bare_merged $corner]
+    set bypassed [lindex [sizing::network $bypassed_op $bypassed_sizes $bypassed_merged $inputs] 0]
+    set bare [lindex [sizing::network $bare_op $bare_sizes $bare_merged $inputs] 0]
+    set expected [expr {[dict get $sizing::tables $corner cmim c_per_um2] * 18 * 18}]
+    set entries {}
+    foreach matrix [list $bypassed $bare] {
+        dict for {row columns} $matrix {
+            dict for {column entry} $columns { dict set entries "$row $column" 1 }
+        }
+    }
+    foreach key [dict keys $entries] {
+        lassign $key row column
+        lassign [sizing::dict_or_zero $bypassed $row $column] g c
+        lassign [sizing::dict_or_zero $bare $row $column] bare_g bare_c
+        set added [expr {$row eq "nc1" && $column eq "nc1" ? $expected : 0.0}]
+        if {$g != $bare_g || abs($c - $bare_c - $added) > 1e-6 * $expected} {
+            lappend wrong [format "%s %s: %g F against %g F" $corner $key $c $bare_c]
+        }
+    }
+    if {!($expected > 0.3e-12 && $expected < 0.8e-12)} {
+        lappend wrong [format "%s: %g F for 18 x 18 um" $corner $expected]
+    }
+}
+report gate_bypass_stamped [expr {![llength $wrong]}] [join $wrong {; }]
+
+# it keeps the coupling of the cascodes' gates off nc1 and vbnc, which costs
+# phase margin at ff_hot
+set bypassed [dict get [sizing::loop_figures [sizing::operating_point $bypassed_sizes $bypassed_merged ff_hot] $bypassed_sizes $bypassed_merged] pm_deg]
+set bare [dict get [sizing::loop_figures [sizing::operating_point $bare_sizes $bare_merged ff_hot] $bare_sizes $bare_merged] pm_deg]
+report gate_bypass_phase_margin [expr {$bypassed > $bare + 1}] \
+    [format "phase margin %.1f degrees with the gate bypass, %.1f without, at ff_hot" $bypassed $bare]
 
 # the network holds a node for every follower
 foreach {name choices nodes} {

@@ -38,7 +38,9 @@ class Refusals(unittest.TestCase):
 
     def test_garbled_sizes(self):
         sizes = Path(self.folder) / "garbled.tcl"
-        sizes.write_text(SIZES.read_text().replace("quad_cascode bias", "quad_cascode 1"))
+        text, changed = re.subn(r"quad_cascode (bias|diode) ", "quad_cascode 1 ", SIZES.read_text())
+        self.assertEqual(changed, 1)
+        sizes.write_text(text)
         status, output = run(sizes, self.folder)
         self.assertNotEqual(status, 0, output)
         self.assertIn("netlist:", output)

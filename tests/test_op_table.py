@@ -60,7 +60,8 @@ class Inputs(unittest.TestCase):
         roles = op_table.roles(os.path.join(os.path.dirname(CASES), "..", "xschem", "dda", "dda.sch"))
         self.assertEqual(roles["xmqa1"], "quad")
         self.assertEqual(roles["xmml"], "stage2_load")
-        self.assertEqual(len(roles), 48)
+        self.assertEqual(roles["xcnc"], "gate_bypass")
+        self.assertEqual(len(roles), 49)
 
 
 if __name__ == "__main__":

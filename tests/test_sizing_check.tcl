@@ -67,6 +67,7 @@ report [expr {[count $text $rppd_line] == 3}] "3 rppd"
 report [expr {[count $text $cmim_line] == 1}] "1 cap_cmim"
 report [expr {[count $text {^[^*.]}] == 36}] "36 devices and nothing else"
 report [expr {[count $text {m=}] == 0}] "no m= anywhere"
+report [expr {[count $text {^X\S+ nc1 \S+ cap_cmim }] == 0}] "no capacitor on nc1 without gate_bypass in the sizes"
 report [expr {[count $text {^XQA1 y0 vpp s1 s1 sg13_hv_pmos w=60u l=5u$}] == 1}] \
     "quad device a of transconductor 1 drains into y0 at 60/5 um"
 report [expr {[count $text {^XQB1 x0 vpn s1 s1 }] == 1 && [count $text {^XQC1 x0 fcp1 s1 s1 }] == 1
@@ -137,6 +138,31 @@ report [expr {$status == 0 && [count $text {^XQA1 y0 vpp s1 vss sg13_hv_nmos }] 
               && [count $text {^XMT1 s1 ibias vss vss sg13_hv_nmos }] == 1
               && [count $text {^XFCp1 vdd vpp fcp1 vss sg13_hv_nmos }] == 1}] \
     "NMOS quad: quad, tail and followers are NMOS on vss: $output"
+
+# the gate bypass, a cap_cmim from nc1 to vss in the DDA alone
+set cc_line "    cc {device cmim w 25 l 25}\n"
+set path [variant gate_bypass $cc_line "$cc_line    gate_bypass {device cmim w 18 l 18}\n"]
+lassign [netlists gate_bypass $path] status output text transconductor
+report [expr {$status == 0 && [count $text $cmim_line] == 2 && [count $text {^[^*.]}] == 37
+              && [count $text {^XCNC nc1 vss cap_cmim w=18u l=18u$}] == 1}] \
+    "gate bypass: 37 devices, a cap_cmim of 18 x 18 um from nc1 to vss: $output"
+report [expr {[count $transconductor {^[^*.]}] == 15 && [count $transconductor $cmim_line] == 0}] \
+    "gate bypass: the transconductor netlist has no capacitor"
+
+# malformed gate bypasses, refused with their reason and neither netlist written
+foreach {name entry expected} {
+    rppd     {device rppd w 18 l 18}       {gate_bypass is a rppd, the topology needs a cmim}
+    no_l     {device cmim w 18}            {gate_bypass has no l}
+    garbled  {device cmim w 1B l 18}       {gate_bypass w is 1B, not a positive number}
+    zero     {device cmim w 18 l 0}        {gate_bypass l is 0, not a positive number}
+    extra    {device cmim w 18 l 18 m 2}   {gate_bypass has fields other than device, w and l*}
+    odd      {device cmim w}               {gate_bypass is {device cmim w}, not a dictionary}
+} {
+    set sizes [variant gate_bypass_$name $cc_line "$cc_line    gate_bypass {$entry}\n"]
+    lassign [netlists gate_bypass_$name $sizes] status output text transconductor
+    report [expr {$status != 0 && $text eq "" && $transconductor eq "" && [string match "netlist: $expected" $output]}] \
+        "refused, gate_bypass {$entry}: $output"
+}
 
 # Sizes that must be refused, each the example with one change, and neither
 # netlist written

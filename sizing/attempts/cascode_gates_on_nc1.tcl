@@ -1,4 +1,4 @@
-# Attempt of the sizing study: the chosen design with the quad cascodes' gates on nc1 instead of the ibias line
+# Attempt of the sizing study: the chosen design without the capacitor on nc1 and with Rz 2/33
 set dda_sizes {
     topology {quad pmos shifter two bypass a quad_cascode diode load cascode_degenerated compensation indirect bias mirror}
     vcm 0.9

@@ -85,6 +85,10 @@ if {$bypass eq "1"} {
 if {$bypass ne "0" && $shifters eq "two"} {
     dict set roles bypass_a cmim
 }
+# The capacitor on nc1 is drawn when the sizes give it
+if {[dict exists $sizes gate_bypass]} {
+    dict set roles gate_bypass cmim
+}
 set known_devices {nmos pmos rppd cmim}
 
 proc positive {value} {
@@ -253,6 +257,9 @@ transconductor 2 vnp vnn x0 y0 y0 x0
 lappend lines "* cascodes and degenerated mirror"
 mos XPC1 x $cascode_gate x0 [own_bulk x0] quad_cascode
 mos XPC2 y $cascode_gate y0 [own_bulk y0] quad_cascode
+if {[dict exists $roles gate_bypass]} {
+    cmim XCNC nc1 $bottom gate_bypass
+}
 mos XMC1 x $mirror_bias x1 $bottom mirror_cascode
 mos XMM1 x1 x xs $bottom mirror
 rppd XRD1 xs $bottom degeneration

@@ -7,6 +7,7 @@ XMBP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMBC vbnc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMBC1 vbnc vbnc nc1 vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 XMBC2 nc1 nc1 vss vss sg13_hv_nmos w=20u l=1u ng=1 m=1
+XCNC nc1 vss cap_cmim w=18u l=18u m=1
 XMT1 s1 vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
 XMFASp1 fap1 vbp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 m=1
 XMFAp1 vss vpp fap1 fap1 sg13_hv_pmos w=200u l=4u ng=1 m=1
@@ -36,8 +37,8 @@ XMQA2 x0 fap2 s2 s2 sg13_hv_pmos w=48u l=3u ng=1 m=1
 XMQB2 y0 fan2 s2 s2 sg13_hv_pmos w=48u l=3u ng=1 m=1
 XMQC2 y0 fcp2 s2 s2 sg13_hv_pmos w=48u l=3u ng=1 m=1
 XMQD2 x0 fcn2 s2 s2 sg13_hv_pmos w=48u l=3u ng=1 m=1
-XMPC1 x ibias x0 x0 sg13_hv_pmos w=40u l=0.5u ng=1 m=1
-XMPC2 y ibias y0 y0 sg13_hv_pmos w=40u l=0.5u ng=1 m=1
+XMPC1 x nc1 x0 x0 sg13_hv_pmos w=40u l=0.5u ng=1 m=1
+XMPC2 y nc1 y0 y0 sg13_hv_pmos w=40u l=0.5u ng=1 m=1
 XMMC1 x vbnc x1 vss sg13_hv_nmos w=40u l=1u ng=1 m=1
 XMMC2 y vbnc y1 vss sg13_hv_nmos w=40u l=1u ng=1 m=1
 XMMM1 x1 x xs vss sg13_hv_nmos w=139.2u l=3.5u ng=1 m=1
@@ -47,5 +48,5 @@ XRD2 ys vss vss rppd w=4u l=30.5u m=1 b=0
 XMML out vbp vdd vdd sg13_hv_pmos w=60u l=2u ng=1 m=1
 XMM2 out y vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 XCC out cz cap_cmim w=22.5u l=22.5u m=1
-XRZ cz y1 vss rppd w=2u l=33u m=1 b=0
+XRZ cz y1 vss rppd w=2u l=36u m=1 b=0
 .ends

@@ -6,8 +6,9 @@
 # here: every W and L is a tcleval() of xschem/dda/sizes.tcl, so the
 # schematic reads sizing/dda_sizes.tcl when xschem netlists it, as the
 # layout does. The topology drawn is the chosen one of the sizing study
-# (quad pmos, two shifters, follower a bypassed, quad cascodes on ibias,
-# cascoded degenerated NMOS mirror, indirect compensation, mirrored bias).
+# (quad pmos, two shifters, follower a bypassed, quad cascodes on nc1 with
+# its capacitor, cascoded degenerated NMOS mirror, indirect compensation,
+# mirrored bias).
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh xschem/dda/draw.tcl OUTPUT"
@@ -29,10 +30,10 @@ set ports {
 
 # Groups: heading and its place
 set headings {
-    {Bias: ibias into an NMOS diode, the PMOS line vbp, the cascode line vbnc} 0 -300
+    {Bias: ibias into an NMOS diode, the PMOS line vbp, the cascode lines vbnc and nc1 with CNC on nc1} 0 -300
     {Transconductor 1 (vpp, vpn): tail, follower sources, followers a and c with the bypass of a, quad} 0 200
     {Transconductor 2 (vnp, vnn), drawn as transconductor 1} 1800 200
-    {Quad cascodes on ibias, cascoded NMOS mirror with rppd degeneration} 0 1200
+    {Quad cascodes on nc1, cascoded NMOS mirror with rppd degeneration} 0 1200
     {Second stage, its load, and Cc with Rz from out to the mirror cascode source y1} 1800 1200
     {Drains sum into x0 = b1 + c1 + a2 + d2 and y0 = a1 + d1 + b2 + c2} 0 1250
 }
@@ -46,6 +47,7 @@ set devices {
     MBC   cascode_source  pmos  900 -150 {vbnc vbp vdd vdd}
     MBC1  cascode_diode1  nmos 1200 -150 {vbnc vbnc nc1 vss}
     MBC2  cascode_diode2  nmos 1500 -150 {nc1 nc1 vss vss}
+    CNC   gate_bypass     cmim 1800 -150 {nc1 vss}
 }
 
 # One transconductor: inputs, quad drains a b c d, and where it is drawn
@@ -78,8 +80,8 @@ transconductor 1 vpp vpn y0 x0 x0 y0 0 200
 transconductor 2 vnp vnn x0 y0 y0 x0 1800 200
 
 lappend devices \
-    MPC1 quad_cascode   pmos    0 1400 {x ibias x0 x0} \
-    MPC2 quad_cascode   pmos  300 1400 {y ibias y0 y0} \
+    MPC1 quad_cascode   pmos    0 1400 {x nc1 x0 x0} \
+    MPC2 quad_cascode   pmos  300 1400 {y nc1 y0 y0} \
     MMC1 mirror_cascode nmos    0 1650 {x vbnc x1 vss} \
     MMC2 mirror_cascode nmos  300 1650 {y vbnc y1 vss} \
     MMM1 mirror         nmos    0 1900 {x1 x xs vss} \
