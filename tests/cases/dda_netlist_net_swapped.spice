@@ -7,7 +7,6 @@ XMBP vbp vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMBC vbnc vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMBC1 vbnc vbnc nc1 vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 XMBC2 nc1 nc1 vss vss sg13_hv_nmos w=20u l=1u ng=1 m=1
-XCNC nc1 vss cap_cmim w=18u l=18u m=1
 XMT1 s1 vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=1 m=1
 XMFASp1 fap1 vbp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 m=1
 XMFAp1 vss vpp fap1 fap1 sg13_hv_pmos w=200u l=4u ng=1 m=1
@@ -50,4 +49,5 @@ XMML out vbp vdd vdd sg13_hv_pmos w=60u l=2u ng=1 m=1
 XMM2 out y vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 XCC out cz cap_cmim w=22.5u l=22.5u m=1
 XRZ cz y1 vss rppd w=2u l=36u m=1 b=0
+XCNC nc1 vss cap_cmim w=18u l=18u m=1
 .ends

@@ -47,7 +47,6 @@ set devices {
     MBC   cascode_source  pmos  900 -150 {vbnc vbp vdd vdd}
     MBC1  cascode_diode1  nmos 1200 -150 {vbnc vbnc nc1 vss}
     MBC2  cascode_diode2  nmos 1500 -150 {nc1 nc1 vss vss}
-    CNC   gate_bypass     cmim 1800 -150 {nc1 vss}
 }
 
 # One transconductor: inputs, quad drains a b c d, and where it is drawn
@@ -92,6 +91,11 @@ lappend devices \
     MM2  stage2         nmos 1800 1650 {out y vss vss} \
     CC   cc             cmim 2100 1400 {out cz} \
     RZ   rz             rppd 2100 1650 {cz y1}
+
+# CNC is drawn with the bias but listed last. cap_cmim draws its own
+# mismatch, and a device earlier in the netlist would shift the mismatch
+# draws of every device after it and so change signoff's samples.
+lappend devices CNC gate_bypass cmim 1800 -150 {nc1 vss}
 
 # Pin places of the kit symbols, unrotated: MOS drain gate source bulk, and
 # plus and minus of rppd and cap_cmim
