@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 500 -330 3 0 {name=l34 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 500 -270 1 0 {name=l35 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l36 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 460 -280 0 0 {name=l37 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 700 -300 0 0 {name=Vhigh value="dc 0 pwl(0 0 \{hold_time\} 0 \{hold_time + 10n\} 1 \{hold_time + 2u\} 1 \{hold_time + 2u + 10n\} 0)"}
+C {devices/vsource.sym} 700 -300 0 0 {name=Vhigh value="dc 0 pwl(0 0 \{hold_time\} 0 \{hold_time + 10n\} 1 \{hold_time + 2u\} 1 \{hold_time + 2u + 100n\} 0)"}
 C {devices/lab_pin.sym} 700 -330 3 0 {name=l38 sig_type=std_logic lab=high}
 C {devices/lab_pin.sym} 700 -270 1 0 {name=l39 sig_type=std_logic lab=0}
-C {devices/vsource.sym} 850 -300 0 0 {name=Vlow value="dc 0 pwl(0 0 \{hold_time + 12u\} 0 \{hold_time + 12u + 10n\} 1 \{hold_time + 14u\} 1 \{hold_time + 14u + 10n\} 0)"}
+C {devices/vsource.sym} 850 -300 0 0 {name=Vlow value="dc 0 pwl(0 0 \{hold_time + 12u\} 0 \{hold_time + 12u + 10n\} 1 \{hold_time + 14u\} 1 \{hold_time + 14u + 100n\} 0)"}
 C {devices/lab_pin.sym} 850 -330 3 0 {name=l40 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 850 -270 1 0 {name=l41 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 700 350 0 0 {name=parameters only_toplevel=true value="tcleval(
@@ -63,8 +63,10 @@ C {devices/code_shown.sym} 700 350 0 0 {name=parameters only_toplevel=true value
 .param ramp=10u arrive=0 rise=10u hold_time=20u
 )"}
 C {devices/code_shown.sym} -400 350 0 0 {name=control only_toplevel=true value="
-* as in the loop bench
-.options rshunt=1e12
+* rshunt as in the loop bench. The cold corners stall at the release from ground and at
+* the late ibias (timestep too small at ibias) with trapezoidal steps and 10 ns edges, so
+* the bench integrates by Gear and the switches open over 100 ns.
+.options rshunt=1e12 method=gear
 .control
 set num_threads=1
 set worst_op = 0
