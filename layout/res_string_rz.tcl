@@ -1,6 +1,6 @@
-# String of rppd near the DDA's nulling resistor: two units of W = 2 um, L = 16.5 um
+# String of rppd near the DDA's nulling resistor: two units of W = 2 um, L = 18 um
 source [file join [file dirname [info script]] .. matched matched.tcl]
 
 matched::begin res_string_rz
-matched::resistor_string -w 2 -l 16.5 -units 2
+matched::resistor_string -w 2 -l 18 -units 2
 matched::finish res_string_rz

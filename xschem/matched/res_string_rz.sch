@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDUM1
 w=2u
-l=16.5u
+l=18u
 model=rppd
 body=vss
 spiceprefix=X
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 0 -60 1 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 60 3 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1
 w=2u
-l=16.5u
+l=18u
 model=rppd
 body=vss
 spiceprefix=X
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 200 -60 1 0 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 200 60 3 0 {name=l4 sig_type=std_logic lab=t1}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2
 w=2u
-l=16.5u
+l=18u
 model=rppd
 body=vss
 spiceprefix=X
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 400 -60 1 0 {name=l5 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 400 60 3 0 {name=l6 sig_type=std_logic lab=b}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RDUM2
 w=2u
-l=16.5u
+l=18u
 model=rppd
 body=vss
 spiceprefix=X

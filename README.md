@@ -32,7 +32,7 @@ The seven corners are read from `signoff/dda.limits.toml` wherever a script need
 | `mirror_nmos_1to2` | `layout/mirror_nmos_1to2.tcl` | 1:2 mirror in D O R O O R O D, each unit two devices of W = 10 um, L = 5 um in series |
 | `cap_array` | `layout/cap_array.tcl` | Two cap_cmim arrays of 15 um squares in one substrate ring: A and B at 1:1 in AB over BA, C and D at 1:2 in DCD over DCD, each in a ring of shorted dummies |
 | `res_string` | `layout/res_string.tcl` | Four rppd units of W = 2 um, L = 10 um in series, taps t1 to t3, a dummy at both ends, in a substrate ring |
-| `res_string_rz` | `layout/res_string_rz.tcl` | Two rppd units of W = 2 um, L = 16.5 um, the size of the DDA's nulling resistor |
+| `res_string_rz` | `layout/res_string_rz.tcl` | Two rppd units of W = 2 um, L = 18 um, the size of the DDA's nulling resistor (2/36) |
 | `npn_pair` | `layout/npn_pair.tcl` | Two npn13G2 in D A B B A D with a common emitter, in a substrate ring |
 | `ring_psub` | `layout/ring_psub.tcl` | Substrate ring around one sg13_hv_nmos (W = 2 um, L = 0.5 um) |
 | `ring_nwell` | `layout/ring_nwell.tcl` | N-well ring around one sg13_hv_pmos (W = 2 um, L = 0.5 um) |
