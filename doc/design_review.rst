@@ -37,8 +37,8 @@ schematic (the layout is not drawn yet).
      - Loop model of ``sizing/dda_sizing.tcl``, whose UGF and phase margin
        ``make check-sizing`` compares with the transistor netlist at every
        corner (20% and 5 degrees). The Tian loop bench of the schematic
-       meets the ugf row at every corner, at least 22.08 MHz (ss_hot,
-       signoff run at 2e4445e, ``doc/dda.md``); not yet after extraction.
+       meets the ugf row at every corner, at least 22.33 MHz (ss_hot,
+       ``make signoff`` at 96b087d, ``doc/dda.md``); not yet after extraction.
    * - 2
      - gm falls 34% to 41% at 125 C, not 20%.
      - high
@@ -51,7 +51,7 @@ schematic (the layout is not drawn yet).
        1.5 times.
      - The model's gm against a DC sweep of one transconductor at tt and
        ss_hot, within 15% (``make check-sizing``). The schematic's loop
-       bench meets the ugf row at every corner (2e4445e).
+       bench meets the ugf row at every corner (96b087d).
    * - 3
      - The first sizing has a systematic offset of 3.4 mV to 3.6 mV.
      - high
@@ -106,9 +106,10 @@ schematic (the layout is not drawn yet).
      - 2000-sample Monte Carlo of the sizing model, which
        ``make check-sizing`` compares with a 200-sample transistor Monte
        Carlo at tt on the kit's mismatch models (20%), and 40 samples at the
-       other corners. The chosen sizing misses the target (2.353 mV at tt,
-       finding T2). On the schematic, signoff's 40 samples give 2.218 mV at
-       tt (2e4445e), and the offset_sigma row stays pending.
+       other corners. The chosen sizing misses the target (2.351 mV at tt,
+       finding T2). On the schematic, signoff's 40 samples give 2.195 mV to
+       2.267 mV over the corners (96b087d), and the offset_sigma row stays
+       pending.
    * - 7
      - The planned pole positions leave 40 to 54 degrees.
      - high
@@ -122,8 +123,8 @@ schematic (the layout is not drawn yet).
        the phase margin compared at every corner by ``make check-sizing``
        (one listed miss at ss_cold, in ``tests/misses.txt``). The
        schematic's loop bench meets the phase_margin row at every corner,
-       at least 59.2 degrees (ff_hot, 2e4445e); the fault
-       halved_compensation takes it to 12.7 degrees.
+       at least 59.3 degrees (ff_hot, 96b087d); the fault
+       halved_compensation takes it to 15.7 degrees.
    * - 8
      - A true sigma near 2 mV can pass by chance.
      - medium
@@ -206,9 +207,10 @@ the line says so.
 Second review
 -------------
 
-A second reading of the plan raised four cases. Each was run on the
+A second reading of the plan raised cases 1 to 4. Each was run on the
 smallest circuit that can show it, because neither the DDA nor the filter
-existed. The decks, the figures and the partial circuits behind them are in
+existed. Case 5 came later, from the start-up bench of the DDA schematic. The decks
+of cases 1 to 4, the figures and the partial circuits behind them are in
 ``sizing/review/`` (``make review``, about six minutes). The rule that each
 case gives is a row of the rules table below, where it stays after the part
 is built.
@@ -265,6 +267,12 @@ is built.
        from what a constant-gm bias does not track.
      - R10
      - Not built yet.
+   * - 5
+     - The follower with PMOS shifters also latches.
+     - Holds with the input at vcm - 0.45 V: a2 in triode under quad drains
+       on the ibias line.
+     - R2
+     - Quad cascode gates on nc1. The start-up bench covers the swing.
 
 Review of the leapfrog mapping
 ------------------------------
@@ -348,9 +356,9 @@ reach.
      - R3, R4
      - Answered. Follower a is bypassed by 1.31 pF and follower c is not, so
        c's share falls away above follower c's pole and gm holds up at the
-       crossover. ``make check-sizing`` (commit b416079, double injection at
-       seven corners, real followers in the loop) gives at least 22.08 MHz
-       and 59.2 degrees. Both followers bypassed gives 14.03 MHz at ss_hot
+       crossover. ``make check-sizing`` (commit 91a4aa1, double injection at
+       seven corners, real followers in the loop) gives at least 22.32 MHz
+       and 59.3 degrees. Both followers bypassed gives 14.03 MHz at ss_hot
        (``make attempt-two_shifters_both_bypassed``, same commit).
    * - T2
      - Offset does not close at 1.6 mV with all four devices conducting (1.9
@@ -360,8 +368,8 @@ reach.
        reach.
      - R3
      - Out of reach. The model carries each quad device's own gm and the
-       followers' share of Vb. ``make check-sizing`` (b416079) gives 2.353 mV
-       at tt (200 samples) and 2.507 mV at ss_hot, the greatest of the
+       followers' share of Vb. ``make check-sizing`` (91a4aa1) gives 2.351 mV
+       at tt (200 samples) and 2.503 mV at ss_hot, the greatest of the
        corners, and ``make offset-shares`` (12d91f7) splits it into 1.369 mV
        from the quads and 1.260 mV from the mirror. The recorded attempts
        ``offset_first`` (1.933 mV, c at 8.66%), ``large_followers`` (2.223 mV
@@ -374,11 +382,11 @@ reach.
        input range of vcm +- 0.45 V.
      - R5
      - Answered at 3.3 V, out of reach at 3.0 V. vcm is 0.9 V.
-       ``make check-conduction`` (12d91f7) gives an input range of 0.275 V to
-       1.395 V at ss_cold and 0.440 V to 1.850 V at ff_hot, and c keeps
-       10.73% at ss_cold and 3.0 V, but the range at ss_cold and 3.0 V ends
-       at 1.105 V, a listed miss. The loop at 3.0 V gives 23.57 MHz and 66.0
-       degrees at ss_cold (``make check-sizing``, b416079).
+       ``make check-conduction`` (91a4aa1) gives an input range of 0.105 V to
+       1.395 V at ss_cold and 0.235 V to 1.850 V at ff_hot, and c keeps
+       10.72% at ss_cold and 3.0 V, but the range at ss_cold and 3.0 V ends
+       at 1.105 V, a listed miss. The loop at 3.0 V gives 24.13 MHz and 67.4
+       degrees at ss_cold (``make check-sizing``, 91a4aa1).
 
 Rules
 -----
@@ -409,11 +417,10 @@ later change can be checked against them.
        every corner.
      - Case 1
      - The ``startup`` bench and row (ours, at most 1 mV 10 us after each
-       event, with the input at vcm and at vcm +- 0.45 V). The row fails on
-       the schematic at every corner: with the input at vcm - 0.45 V the
-       follower latches near ground after the release from ground and after
-       a 100 ns supply ramp (372.7 mV to 421.1 mV, signoff run at 408200d).
-       Not yet after extraction.
+       event, with the input at vcm and at vcm +- 0.45 V), met on the
+       schematic at every corner, at most 0.114 mV (ff_cold, ``make signoff``
+       at 96b087d), which is the follower's error at rest against its input.
+       Below the swing the latch remains. Not yet after extraction.
    * - R3
      - Every quad device keeps at least 10% of its balance current over
        +-0.2 V of differential input at every corner, so gm = beta * Vb
@@ -421,15 +428,15 @@ later change can be checked against them.
      - T1, T2
      - ``sizing/check/conduction.sh`` (``make check-conduction``, run by
        ``make test``) fails when a quad device falls under 10% anywhere over
-       +-0.2 V at any corner. The chosen sizing keeps at least 13.49%
-       (ff_cold, commit 12d91f7). The plain-pair sizing of commit 20d4cd8
+       +-0.2 V at any corner. The chosen sizing keeps at least 13.47%
+       (ff_cold, commit 91a4aa1). The plain-pair sizing of commit 20d4cd8
        fails it at tt and the cold corners, but keeps about 14% at the hot
        corners, where its c and d sit in weak inversion, so the rule alone
        does not catch a device that is nearly off when hot (a listed miss of
        ``tests/test_conduction.py``).
        signoff's ``conduction`` row holds the same rule on the schematic's
        own bench, with both transconductors in the follower, at least
-       13.49% (ff_cold, 2e4445e); not yet after extraction.
+       13.47% (ff_cold, 96b087d); not yet after extraction.
    * - R4
      - A loop gain is measured by a Tian probe or double injection, never by
        one series injection alone.
@@ -448,7 +455,7 @@ later change can be checked against them.
      - ``make check-conduction`` fails on a range that misses vcm +- 0.45 V
        at ss_cold or ff_hot, at 3.3 V and at 3.0 V. Met at 3.3 V by the
        chosen sizing; at 3.0 V and ss_cold the range ends at 1.105 V, a
-       listed miss (commit 12d91f7).
+       listed miss (commit 91a4aa1).
    * - R6
      - Every capacitor of leapfrog5, the coupling capacitors included, is
        trimmable in steps of 2% or less over the RC span of 0.803 to 1.234,

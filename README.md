@@ -15,7 +15,7 @@ On a fresh machine with the tools below:
 
 The sign-off is the `signoff` command, which the project needs on the machine and never changes. `make` ends with `signoff run signoff/dda.toml`, which runs the kit's DRC, LVS with Magic and netgen, and the extraction on every listed cell, and the specification's rows over its seven corners. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, and `make` passes on it. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails the build.
 
-`signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run. `signoff/dda.toml` adds two binding rows of our own that the plan names: `startup` (the follower, with its input at vcm and at vcm +- 0.45 V, settles within 1 mV 10 us after a slow or a fast supply ramp, a late ibias and a release of its output from either rail) and `conduction` (every quad device keeps at least 10% of its balance current over +-0.2 V of differential input). The DDA has no layout yet (`layout = ""`), so signoff holds its schematic netlist to every row (the items ROW/schematic), and only the rows' extracted items stay in `signoff/pending`, except the offset sigma, which the schematic misses too. The rules that the design reviews set for parts not built yet are kept in `doc/design_review.rst` (table 'Rules'), with what covers each one today.
+`signoff/dda.limits.toml` is an exact copy of the locked specification. `signoff/pending` holds every row, cell, check and fault that is not built or not met yet, with its reason, and CI prints it at the end of every run. `signoff/dda.toml` adds two binding rows of our own that the plan names: `startup` (the follower, with its input at vcm and at vcm +- 0.45 V, settles within 1 mV 10 us after a slow or a fast supply ramp, a late ibias and a release of its output from either rail) and `conduction` (every quad device keeps at least 10% of its balance current over +-0.2 V of differential input). The DDA has no layout yet (`layout = ""`), so signoff holds its schematic netlist to every row (the items ROW/schematic), and only the rows' extracted items stay in `signoff/pending`, except the offset sigma and the supply current over mismatch samples, which the schematic misses too. The rules that the design reviews set for parts not built yet are kept in `doc/design_review.rst` (table 'Rules'), with what covers each one today.
 
 The seven corners are read from `signoff/dda.limits.toml` wherever a script needs them, by one reader, `check/config.py` (Python's tomllib). Shell scripts call it as `python3 check/config.py corners`, and Tcl scripts through `check/config.tcl`, which runs it. The library's cell list lives in `signoff/library.toml`, which `signoff/dda.toml` includes and the Makefile and the tests read through the same reader. Cells named `ring_*` are the guard-ring demos, and every other listed cell holds matched devices and goes through the centroid and parasitic checks.
 
@@ -166,13 +166,13 @@ Its benches are xschem testbenches in `bench/`, which `make benches` netlists to
 
 `tests/test_drops.py` runs the drops report on small resistor networks of our own in ext2spice's naming: source and drain spreads of 1.98% and 2.06%, the least device first and last in the netlist, series halves joined into one unit, terminals on their ports, and a bridged network whose drops the test works out from its two node equations (within 0.1%). A missing file, a garbled value, a line it cannot read, a netlist without resistors, a terminal with no path to its port, series halves on two gates, no ngspice on the path, an ngspice that prints nan and a crash must end with status 2. It also extracts one NMOS whose source and drain climb identical contact and via stacks to Metal3 tracks of 200 um and 50 um by 0.5 um, and compares the difference of the two paths with the 26.4 ohm of 300 squares at the kit's 88 mohm per square, within 10% (Magic gave 26.40 ohm). `make check-drops` accepts a quad that fails only where `signoff/pending` lists it by name (`check:parasitic_drops:CELL`), and fails a listed quad that passes.
 
-`tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um accepted and 10.005 um refused, also when the quad, the mirror, a follower or a follower's source is sized with it, missing, garbled and unparsable device tables (two of them without gds against Vds or the shift of Vt against L), the pick of the worst corner, of Rz (gain margin first, then the margin on UGF and phase margin), of the least saturation margin and of the least-conducting quad device, each with unequal values in both orders, an unknown choice, wrong topology keys (bypass and quad_cascode of the old format among them), bypass a with one shifter, garbled sizes, currents and lengths of every given size, a follower source given both as a size and as a current or as neither, followers just outside their table and swapped followers, the interpolation, the saturation voltage against hand values, the output conductance against the table's rows (at its own density, at 10 uA per square by the ratio of gm/Id, and between two lengths), the channel's capacitance shares in saturation and at Vds = 0, gmb against dVt/dVsb worked out from the table, the Vgs of a short device against the table's shift of Vt, the model's gm against its own table, and the followers' Vgs against the table row. The quad's square law is tested against hand values (delta for a tail, the least share over +-0.2 V), a corner just under 10% and one at 10%, and a real case with a tail from delta of 0.15 V, which must name ff_cold. The sizes of every quad, shifter, bypass and quad cascode choice must make a netlist with the right number of devices, bypass a must put capacitors on follower a's nodes only, and the quad cascodes' gate must be nc1 or ibias as chosen. A design given by explicit sizes must be written with exactly those sizes, the netlist writer must take it, and its sources must carry the current of their W/L against the 4/2 unit. With the quad cascodes on nc1, x0 must sit at that diode's Vgs plus the cascode's Vsg, lower than with them on ibias, at every corner. The loop gain by double injection is tested on a network of known answer, where the series injection alone is off. The mismatch of a 40/2.5 PMOS and of two rppd resistors is tested against hand values, and the study's check of what the netlist writer draws must pass the chosen design and name the reason for three it refuses. The Monte Carlo must respond to the followers' sources and to the weight of c and d. The first case of the sources, written for sources of 0.8/2 um, is a listed miss with the chosen 4/10 um sources (printed as `miss`, and failing only once it passes), and a second case pins the 0.8/2 um sources.
+`tests/test_dda_sizing.tcl` tests the sizing script: L of 10 um accepted and 10.005 um refused, also when the quad, the mirror, a follower or a follower's source is sized with it, missing, garbled and unparsable device tables (two of them without gds against Vds or the shift of Vt against L), the pick of the worst corner, of Rz (gain margin first, then the margin on UGF and phase margin), of the least saturation margin and of the least-conducting quad device, each with unequal values in both orders, an unknown choice, wrong topology keys (bypass and quad_cascode of the old format among them), bypass a with one shifter, garbled sizes, currents and lengths of every given size, a follower source given both as a size and as a current or as neither, followers just outside their table and swapped followers, the interpolation, the saturation voltage against hand values, the output conductance against the table's rows (at its own density, at 10 uA per square by the ratio of gm/Id, and between two lengths), the channel's capacitance shares in saturation and at Vds = 0, gmb against dVt/dVsb worked out from the table, the Vgs of a short device against the table's shift of Vt, the model's gm against its own table, and the followers' Vgs against the table row. The quad's square law is tested against hand values (delta for a tail, the least share over +-0.2 V), a corner just under 10% and one at 10%, and a real case with a tail from delta of 0.15 V, which must name ff_cold. The sizes of every quad, shifter, bypass and quad cascode choice must make a netlist with the right number of devices, bypass a must put capacitors on follower a's nodes only, and the quad cascodes' gate must be nc1 or ibias as chosen. The gate-line capacitor (`gate_bypass`) must be written as a cap_cmim from nc1 to vss, left out when its choice is empty, stamped in the model on nc1 alone with the corner's capacitance, and must raise the model's phase margin at ff_hot; a garbled, short or zero size of it is refused. A design given by explicit sizes must be written with exactly those sizes, the netlist writer must take it, and its sources must carry the current of their W/L against the 4/2 unit. With the quad cascodes on nc1, x0 must sit at that diode's Vgs plus the cascode's Vsg, lower than with them on ibias, at every corner. The loop gain by double injection is tested on a network of known answer, where the series injection alone is off. The mismatch of a 40/2.5 PMOS and of two rppd resistors is tested against hand values, and the study's check of what the netlist writer draws must pass the chosen design and name the reason for three it refuses. The Monte Carlo must respond to the followers' sources and to the weight of c and d. The first case of the sources, written for sources of 0.8/2 um, is a listed miss with the chosen 4/10 um sources (printed as `miss`, and failing only once it passes), and a second case pins the 0.8/2 um sources.
 
 `tests/test_offset_shares.py` runs `sizing/check/offset_shares.sh` with sample counts of 0, 1, 4.5, -3 and x, a missing sizes file, sizes that the netlist writer refuses and a kit path named nokit, which must fail, and once on the chosen sizes with 40 samples a group. Every group must have a sigma, the groups' root sum of squares must lie within 30% of the sigma of all at once, the tails, cascodes, second stage and bias must give under a tenth of it, and in the quad's run only the quad's devices may keep their mismatch. `tests/test_device_summary.py` tests the table summary on the tables of a square-law model, which `tests/cases/device_tables_good/generate.py` writes (the rppd and cap_cmim tables there are typed values), with a square-law fit against points made from known K' and Vt with gds/Id against Vds from a known output slope and with the shift of Vt against L from a case drawn 50 mV lower at one length, and refuses missing, empty and garbled tables and a gds/Id that is not positive. It also checks that the committed model tables are what their generator writes now. `tests/test_sizing_check.tcl` tests the netlist writer and the comparison just inside and just past each tolerance (the offset sigma on both sides), and tables without a corner (the model's and the transistor's in turn), with a line of no corner, with a corner given twice, or without the gain margin, the offset line or its mean, which must fail. It also compares `sizing/dda_figures.txt` with a transistor table equal to it, so a committed model table that lost a corner fails. The fault `dropped_corner` (`tests/faults/dropped_corner.patch`, run by signoff) drops the ss_cold row from that file and must make `make check-sizing-tests` fail. For the netlist writer it counts the devices of each topology (one or two shifters, with and without bypass, a PMOS and an NMOS quad), checks the pins of the transconductor netlist and refuses wrong or missing topology keys. For the margins it takes a made-up table that meets them all (`tests/cases/sizing_transistor_example.txt`) and moves one figure just past each margin, the corner of greatest offset sigma in both orders, and refuses missing and garbled lines. It also tests the worst-corner pick (`sizing/check/pick.tcl`) in both orders. `tests/test_sizing_benches.tcl` runs the loop-gain measurement on two loops of known answer (a transconductance into R and C at the output and at the input, once behind two poles), where magnitude, phase, UGF, phase margin and gain margin must agree with the closed form and the series injection alone must read another crossing, the CMRR benches on an ideal DDA, and the gm bench on a PMOS and an NMOS quad, whose gm must both be positive. `tests/test_sizing_run.tcl` runs `sizing/check/run.sh` with a stand-in for ngspice (`tests/cases/sizing_stub/ngspice`) and checks the decks it prepares, its table, the corner of least CMRR in both orders, and that missing, empty and garbled logs and a failing ngspice fail the check. `tests/test_listed_misses.tcl` tests the listed misses.
 
 `tests/test_conduction.py` runs the conduction check on synthetic sweeps that `tests/cases/conduction_cases.py` writes: a device at 9.9% and at 10.1% of its balance current with a, b, c and d each the least in turn, a dip to 9.9% inside the window and one to 1% outside it, a coarser sweep at 5 mV and 6 mV steps, a common-mode range just inside and just outside vcm ± 0.45 V at either end, gm at 89.5% and 110.5% of its value near an end, and missing, empty, garbled and short sweeps, which must fail. It also runs the check on the old design (`tests/cases/sizes_20d4cd8.tcl`), which must fail, and must fail on conduction at every corner. The second is a listed miss (an expected failure of the test): at the hot corners the old c and d sit in weak inversion and keep about 14% of their balance current, so the 10% rule passes them there. The test compares its tt sweep at 0 V and ±0.2 V with three operating points of the same bench that read each device's own drain current (`tests/cases/conduction_bench_op.cir`).
 
-`tests/test_dda_schematic.py` checks that `xschem/dda/dda.sch` is what `draw.tcl` writes, and compares the netlist of the schematic with the netlist that `sizing/check/netlist.tcl` writes from the same sizes: the same devices, nets and sizes, names aside. A size changed, a drain moved to the other net, a device left out, a line cut short and a missing netlist must fail (`tests/cases/dda_netlist_*.spice`). `tests/test_dda_compare.py` makes each bench's figure a second way: the Tian loop gain against the double injection at ss_cold (UGF within 2%, phase margin within 1 degree), the supply current against the sum of the branch currents of the operating point, each port's CMRR against open-loop differential and common-mode gains, one mismatch sample's offset against a DC sweep that opens the loop on the same sample, the rising slew against the load current over the capacitance it charges, worked out in the test, and the conduction shares against the devices' own currents; a deck that prints nan, one that prints no UGF and a missing deck must fail. `tests/test_dda_measures.py` runs each bench's own measurement on stubs of known answer in place of the DDA (`tests/cases/dda_stub_*.cir`), with each pick of a least or greatest in both orders and each limit just inside and just past. `make check-dda-op` runs `bench/op_table.py check`, which fails a corner where a MOS carries under 1 uA or sits less than 50 mV above its saturation voltage, with its listed misses in `tests/misses_dda_op.txt`, and `tests/test_op_table.py` tests those limits.
+`tests/test_dda_schematic.py` checks that `xschem/dda/dda.sch` is what `draw.tcl` writes, and compares the netlist of the schematic with the netlist that `sizing/check/netlist.tcl` writes from the same sizes: the same devices, nets and sizes, names aside. A size changed, a drain moved to the other net, a device left out, the gate-line capacitor left out, a line cut short and a missing netlist must fail (`tests/cases/dda_netlist_*.spice`). `tests/test_dda_compare.py` makes each bench's figure a second way: the Tian loop gain against the double injection at ss_cold (UGF within 2%, phase margin within 1 degree), the supply current against the sum of the branch currents of the operating point, each port's CMRR against open-loop differential and common-mode gains, one mismatch sample's offset against a DC sweep that opens the loop on the same sample, the rising slew against the load current over the capacitance it charges, worked out in the test, and the conduction shares against the devices' own currents; a deck that prints nan, one that prints no UGF and a missing deck must fail. `tests/test_dda_measures.py` runs each bench's own measurement on stubs of known answer in place of the DDA (`tests/cases/dda_stub_*.cir`), with each pick of a least or greatest in both orders and each limit just inside and just past. `make check-dda-op` runs `bench/op_table.py check`, which fails a corner where a MOS carries under 1 uA or sits less than 50 mV above its saturation voltage, with its listed misses in `tests/misses_dda_op.txt`, and `tests/test_op_table.py` tests those limits.
 
 `tests/test_config.py` runs the reader of the corners and the cell list, and its Tcl front end, on the real files and on cases of our own (arrays over several lines, inline tables, keys in any order), where both must give the same answer, and on a missing file, a corner without a temperature, a garbled value, an unclosed string, an unknown process or passive section, a corner or a key given twice, a cell listed twice or misnamed and a file without corners or cells, which must fail through both.
 
