@@ -16,6 +16,8 @@ Nothing here is signed off. The layout is not drawn yet, so signoff holds the sc
 | `out` | Output, for 10 pF |
 | `ibias` | 10 uA drawn from vdd by the bench, the reference of every current |
 
+The loop figures below hold with the inputs driven from ideal sources, as every bench drives them. Impedance at an input adds phase lag to the loop, above all at the input that shares the feedback port with out (vnn in the follower). The vcm inputs must therefore see a source that stays low in impedance up to the crossover, and a decoupling capacitor at the pin gives that where vcm comes from a divider.
+
 ## How it works
 
 Each transconductor is a quad of four sg13_hv_pmos devices a, b, c and d on one common source, fed by a 100 uA tail. Device a sees vpp through follower a and c sees vpp through follower c; b and d see vpn the same way. Follower a is wide and starved (200/4 at 2 uA, weak inversion) and follower c narrow and long (17/10 at 2 uA, strong inversion), so c's gate sits higher than a's by Vb = Vsg_c - Vsg_a, 0.25 V to 0.38 V over the corners. Because the thresholds of the two followers cancel in Vb, it moves far less than a whole Vgs would. With all four devices conducting, the output current (Ia + Id) - (Ib + Ic) is beta Vb times the input, linear in the input, as the paper's quad intends. At balance a and b carry 43.3 uA and c and d 6.2 uA (tt).
@@ -26,7 +28,7 @@ A 1.31 pF cap_cmim from each input to follower a's output lets that node follow 
 
 | Choice | Why (from the sizing study) |
 |---|---|
-| PMOS quad, vcm = 0.9 V | Input range 0.275 V to 1.395 V at ss_cold and 0.440 V to 1.850 V at ff_hot, around the filter's vcm +- 0.45 V |
+| PMOS quad, vcm = 0.9 V | Input range, defined as the common mode over which gm stays within 10% of its value at vcm, 0.105 V to 1.395 V at ss_cold and 0.235 V to 1.850 V at ff_hot (`make check-conduction` at 91a4aa1), around the filter's vcm +- 0.45 V. The tails leave saturation below the top of that range, because gm = beta Vb hardly depends on the tail current, so this range is wider than one that keeps every device of the input stage saturated |
 | Two PMOS shifters an input | Vb as a difference of two Vsg cancels the follower threshold; one shifter an input leaves too little gm hot or lets c and d turn off cold |
 | Bypass on follower a only | Bypassing both followers costs UGF (14.0 MHz at ss_hot), bypassing none too (17.6 MHz in the model) |
 | Quad cascode gates on nc1, which carries a cap_cmim to vss | The quad drains sit low enough that device a stays saturated with its input near ground, so the follower has no second stable state over its swing. With the gates on the ibias diode the follower latched near ground with its input at vcm - 0.45 V. Without the capacitor the gate line couples into vbnc and the phase margin at ff_hot falls to 56.5 degrees, and with it Rz grows from 2/33 to 2/36 to keep the UGF |
