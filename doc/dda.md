@@ -164,7 +164,7 @@ Our double-injection deck and the Tian probe agree in the DDA to 0.08%, but they
 | ff_hot | 86.8 | 24.98 | 59.3 | 102.0 | 395.5 | 13.46 | 0.105 | 31.13 |
 | Limit | at least 60 | at least 20 | at least 55 | at least 60 | at most 400 | at least 10 (stretch) | at most 1 (ours) | at least 10 (ours) |
 
-The start-up row holds at every corner. Its figure is the follower's own error at rest against its input (`settle_op_mv`, largest at vcm +- 0.45 V), because every settling reading after an event lies within 0.001 mV of the operating point. The bench covers the swing only. Below it (an input under about 0.4 V at the cold corners) the follower can still hold its output near ground after a release from ground, because both transconductors are then at the end of their range; in a scratch run outside the benches it came back once the input returned to vcm - 0.45 V.
+The start-up row holds at every corner. Its figure is the follower's own error at rest against its input (`settle_op_mv`, largest at vcm +- 0.45 V), because every settling reading after an event lies within 0.001 mV of the operating point. The bench covers the swing only. Below it the follower can still hold its output near ground after a release from ground, because both transconductors are then at the end of their range, and no bench runs that case.
 
 Over signoff's 40 mismatch samples the offset sigma is 2.195 mV (ss_cold) to 2.267 mV (ff_hot), over the specification's 2 mV at every corner, and the mean 0.253 mV to 0.271 mV (within 2 mV: met). The CMRR of each port stays at least 73.69 dB on every sample (ss_cold). The supply current goes over 400 uA on 3 of the 40 samples at ff_hot (401.88 uA the most) and on one each at tt_hot (400.93 uA) and ff_cold (400.20 uA). Without mismatch the offset is -0.028 mV at tt (`signoff sim signoff/dda.toml offset --schematic --corner tt --samples 0` at 96b087d), so the mean is mostly the 40 samples' own spread: sigma over the square root of 40 is 0.35 mV.
 
