@@ -31,7 +31,7 @@ A 1.31 pF cap_cmim from each input to follower a's output lets that node follow 
 | PMOS quad, vcm = 0.9 V | Input range, defined as the common mode over which gm stays within 10% of its value at vcm, 0.105 V to 1.395 V at ss_cold and 0.235 V to 1.850 V at ff_hot (`make check-conduction` at 91a4aa1), around the filter's vcm +- 0.45 V. The tails leave saturation below the top of that range, because gm = beta Vb hardly depends on the tail current, so this range is wider than one that keeps every device of the input stage saturated |
 | Two PMOS shifters an input | Vb as a difference of two Vsg cancels the follower threshold; one shifter an input leaves too little gm hot or lets c and d turn off cold |
 | Bypass on follower a only | Bypassing both followers costs UGF (14.0 MHz at ss_hot), bypassing none too (17.6 MHz in the model) |
-| Quad cascode gates on nc1, which carries a cap_cmim to vss | The quad drains sit low enough that device a stays saturated with its input near ground, so the follower has no second stable state over its swing. With the gates on the ibias diode the follower latched near ground with its input at vcm - 0.45 V. Without the capacitor the gate line couples into vbnc and the phase margin at ff_hot falls to 56.5 degrees, and with it Rz grows from 2/33 to 2/36 to keep the UGF |
+| Quad cascode gates on nc1, which carries a cap_cmim to vss | The quad drains sit low enough that device a stays saturated with its input near ground, so the follower has no second stable state over its swing. With the gates on the ibias diode the follower latched near ground with its input at vcm - 0.45 V. Without the capacitor the gate line couples into vbnc and the phase margin at ff_hot falls to 56.5 degrees (`make attempt-cascode_gates_on_nc1` at ca53a4c), and with the capacitor Rz grows from 2/33 to 2/36 to keep the UGF |
 | Cascoded, degenerated NMOS mirror | Both mirror drains at the same voltage, so the systematic offset is -0.028 mV at tt (Results), and the degeneration lowers the mirror's offset weight |
 | Indirect compensation into y1 | A higher second pole for the 150 uA second stage |
 | Every current mirrored from ibias | Simple and good enough: gm spreads from 105 uS (ss_hot) to 145 uS (ff_cold) |
